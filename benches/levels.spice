@@ -18,7 +18,7 @@ havenslope levels: five back-to-back conversions across the range
 .param start_5 = {start_4 + tconv}
 .param stop_time = {start_5 + 330*tclk}
 .param code_1 = 0
-.param code_2 = 255
+.param code_2 = 250
 .param code_3 = 64
 .param code_4 = 192
 .param code_5 = 128

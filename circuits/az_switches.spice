@@ -1,4 +1,4 @@
-.subckt az_switches vdd vss vin ramp vaz plate_col plate_ramp o2 hold hold_ref plate_az plate_az_n
+.subckt az_switches vdd vss vin ramp vaz vtrip plate_col plate_ramp o2 hold hold_ref plate_az
 + plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
 
 * PLATE SIGNAL SWITCHES
@@ -11,19 +11,20 @@ XM2n ramp plate_sig plate_ramp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 ad=9.
 XM2p ramp plate_sig_n plate_ramp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PLATE AUTO-ZERO SWITCHES
-XM3n vaz plate_az plate_col vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3p vaz plate_az_n plate_col vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM4n vaz plate_az plate_ramp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4p vaz plate_az_n plate_ramp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* nfet only. A pfet here sits at Vgs of about 0 during the ramp whenever the column is near vdd, and an lvt one
+* leaks microamps at 85 C into the column's source. A regular pfet cannot pass vaz at ss and 0 C.
+XM3n vaz plate_az plate_col vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 30 kOhm at ss, 0 C, dvdd 1.35 V
+XM4n vaz plate_az plate_ramp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LOOP AND HOLD SWITCHES
-* The loop and hold_ref switches are identical, so their injections onto equal capacitors cancel.
+* The loop and hold_ref switches are identical, so their injections onto equal capacitors cancel. Both hold
+* nodes start from vtrip, inverter 2's own trip point, so o2 settles close to it.
 XM5n o2 loop_closed hold vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, injects onto 1 pF
 XM5p o2 loop_closed_n hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, off across vdd in power-down
-XM6n vaz hold_ref_az hold_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM6p vaz hold_ref_az_n hold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM7n vaz hold_pre hold vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM7p vaz hold_pre_n hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM6n vtrip hold_ref_az hold_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM6p vtrip hold_ref_az_n hold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM7n vtrip hold_pre hold vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM7p vtrip hold_pre_n hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD CAPACITORS
 XC1 hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 5 units, about 1 pF

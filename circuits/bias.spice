@@ -18,11 +18,11 @@ XR13 t12 bottom vss sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * ENABLE SWITCH AND DIODE
 XM1 bottom bias_en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, the source sits at Vgs(diode)
-XM2 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 uA reference
+XM2 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8 uA reference, wide so the tail mirrored from it has a low Vdsat
 
 * PBIAS BRANCH
-XM3 pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter of the diode, 2 uA
-XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ starving pfets of 6/2 get 3 uA
+XM3 pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ quarter of the diode, 2 uA
+XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ starving pfets of 48/2 get 24 uA
 
 * POWER-DOWN CLAMPS
 XM5 nbias bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

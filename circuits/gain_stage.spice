@@ -1,11 +1,13 @@
 .subckt gain_stage vdd vss in out nbias pbias pd pd_n
 
 * STARVING SOURCES
-XM1 sp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ about 24 uA, 7x the nfet side, so at the trip it drops only tens of mV and the switch alone sets the trip
-XM2 sn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 3.2 uA from the 4/2 bias diode, sets the delay and the trip current
+XM1 sp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 24 uA, 8x the nfet side, so the switch alone sets the trip
+XM2 sn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA from the 16/2 bias diode
 
 * SWITCHES
-XM3 out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=1 so the trip follows the mirror diode over corners; small input for a high o1 pole
+* The pfet runs at the mirror's current density and length, so the loop parks o1 within about 10 mV of the
+* mirror diode at every corner and both halves of the pair see the same Vds.
+XM3 out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA at 0.25 uA/sq
 XM4 out in sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN BYPASS

@@ -3,6 +3,8 @@
 .include ../../circuits/bias.spice
 .include ../../circuits/preamp.spice
 .include ../../circuits/gain_stage.spice
+.include ../../circuits/second_stage.spice
+.include ../../circuits/trip_reference.spice
 .include ../../circuits/az_switches.spice
 .include ../../circuits/latch.spice
 .include ../../circuits/comparator.spice
