@@ -15,7 +15,7 @@ auto-zero loop gain about its settled point
 * step source between Chold_ref and Cos. The loop stays closed past the usual 48 clocks so the
 * step response can be observed.
 Xswitches vdd vss vin ramp vaz vtrip plate_col plate_ramp o2_loop hold hold_ref_switch
-+ plate_az plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
++ plate_az plate_az_n plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
 + loop_closed loop_closed_n az_switches
 Xreference vdd vss nbias pbias bias_en vtrip trip_reference
 Xpreamp vdd vss plate_col plate_ramp hold hold_ref vpre preset_n nbias bias_en o1 preamp

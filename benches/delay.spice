@@ -7,7 +7,7 @@ comparator delay at the ramp's slope
 .param az_clocks = 48
 .include include/comparator_bench.spice
 
-Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az
+Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az plate_az_n
 + plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
 + latch_clk cmp comparator
 

@@ -9,7 +9,7 @@ comparator offset before and after auto-zero
 .param slow_slope = 1e3
 .include include/comparator_bench.spice
 
-Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az
+Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az plate_az_n
 + plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
 + latch_clk cmp comparator
 

@@ -5,12 +5,11 @@
 Xbias vdd vss bias_en_b bias_en_n_b nbias pbias vpre vaz bias
 
 Xcomparator vdd vss vin ramp vpre vaz nbias pbias bias_en_b bias_en_n_b preset_n_b
-+ plate_az_b plate_sig_b plate_sig_n_b hold_pre_b hold_pre_n_b hold_ref_az_b hold_ref_az_n_b
++ plate_az_b plate_az_n_b plate_sig_b plate_sig_n_b hold_pre_b hold_pre_n_b hold_ref_az_b hold_ref_az_n_b
 + loop_closed_b loop_closed_n_b latch_clk_b cmp comparator
 
 * CONTROL BUFFERS
-* preset and plate_az_n are buffered too although the comparator uses only preset_n and plate_az, so
-* both polarities of each control see the same load.
+* preset is buffered too although only preset_n is used, so both polarities see the same load.
 Xbuf1 bias_en vss vss dvdd dvdd bias_en_b sky130_fd_sc_hd__buf_2
 Xbuf2 bias_en_n vss vss dvdd dvdd bias_en_n_b sky130_fd_sc_hd__buf_2
 Xbuf3 preset vss vss dvdd dvdd preset_b sky130_fd_sc_hd__buf_2

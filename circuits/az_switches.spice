@@ -1,4 +1,4 @@
-.subckt az_switches vdd vss vin ramp vaz vtrip plate_col plate_ramp o2 hold hold_ref plate_az
+.subckt az_switches vdd vss vin ramp vaz vtrip plate_col plate_ramp o2 hold hold_ref plate_az plate_az_n
 + plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
 
 * PLATE SIGNAL SWITCHES
@@ -11,10 +11,13 @@ XM2n ramp plate_sig plate_ramp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 ad=9.
 XM2p ramp plate_sig_n plate_ramp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PLATE AUTO-ZERO SWITCHES
-* nfet only. A pfet here sits at Vgs of about 0 during the ramp whenever the column is near vdd, and an lvt one
-* leaks microamps at 85 C into the column's source. A regular pfet cannot pass vaz at ss and 0 C.
+* The nfet passes vaz. The pfet sits at Vgs of about 0 during the ramp whenever the column is near vdd, so it is
+* a regular pfet, which leaks picoamps at 85 C where an lvt one leaks microamps into the column's source. It
+* cannot pass vaz at ss and 0 C, and is there to hold the plates at vdd in power-down.
 XM3n vaz plate_az plate_col vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 30 kOhm at ss, 0 C, dvdd 1.35 V
+XM3p vaz plate_az_n plate_col vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4n vaz plate_az plate_ramp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM4p vaz plate_az_n plate_ramp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOP AND HOLD SWITCHES
 * The loop and hold_ref switches are identical, so their injections onto equal capacitors cancel. Both hold

@@ -1,9 +1,9 @@
 .subckt comparator vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n
-+ plate_az plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
++ plate_az plate_az_n plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
 + loop_closed loop_closed_n latch_clk cmp
 
 Xswitches vdd vss vin ramp vaz vtrip plate_col plate_ramp o2 hold hold_ref
-+ plate_az plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
++ plate_az plate_az_n plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n
 + loop_closed loop_closed_n az_switches
 
 Xpreamp vdd vss plate_col plate_ramp hold hold_ref vpre preset_n nbias bias_en o1 preamp

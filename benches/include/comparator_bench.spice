@@ -32,6 +32,7 @@ Vbias_en bias_en_d 0 dc {high} pwl(0 {high})
 Vbias_en_n bias_en_n_d 0 dc 0 pwl(0 0)
 Vpreset_n preset_n_d 0 dc {high} pwl(0 0 {t_preset_off} 0 {t_preset_off + tedge} {high})
 Vplate_az plate_az_d 0 dc {high} pwl(0 {high} {t_plate_off} {high} {t_plate_off + tedge} 0)
+Vplate_az_n plate_az_n_d 0 dc 0 pwl(0 0 {t_plate_off} 0 {t_plate_off + tedge} {high})
 Vplate_sig plate_sig_d 0 dc 0 pwl(0 0 {t_plate_sig} 0 {t_plate_sig + tedge} {high})
 Vplate_sig_n plate_sig_n_d 0 dc {high} pwl(0 {high} {t_plate_sig} {high} {t_plate_sig + tedge} 0)
 Vhold_pre hold_pre_d 0 dc 0 pwl(0 {high} {t_hold_release} {high} {t_hold_release + tedge} 0)
@@ -50,15 +51,16 @@ Xbuf1 bias_en_d vss vss dvdd dvdd bias_en sky130_fd_sc_hd__buf_2
 Xbuf2 bias_en_n_d vss vss dvdd dvdd bias_en_n sky130_fd_sc_hd__buf_2
 Xbuf3 preset_n_d vss vss dvdd dvdd preset_n sky130_fd_sc_hd__buf_2
 Xbuf4 plate_az_d vss vss dvdd dvdd plate_az sky130_fd_sc_hd__buf_2
-Xbuf5 plate_sig_d vss vss dvdd dvdd plate_sig sky130_fd_sc_hd__buf_2
-Xbuf6 plate_sig_n_d vss vss dvdd dvdd plate_sig_n sky130_fd_sc_hd__buf_2
-Xbuf7 hold_pre_d vss vss dvdd dvdd hold_pre sky130_fd_sc_hd__buf_2
-Xbuf8 hold_pre_n_d vss vss dvdd dvdd hold_pre_n sky130_fd_sc_hd__buf_2
-Xbuf9 hold_ref_az_d vss vss dvdd dvdd hold_ref_az sky130_fd_sc_hd__buf_2
-Xbuf10 hold_ref_az_n_d vss vss dvdd dvdd hold_ref_az_n sky130_fd_sc_hd__buf_2
-Xbuf11 loop_closed_d vss vss dvdd dvdd loop_closed sky130_fd_sc_hd__buf_2
-Xbuf12 loop_closed_n_d vss vss dvdd dvdd loop_closed_n sky130_fd_sc_hd__buf_2
-Xbuf13 latch_clk_d vss vss dvdd dvdd latch_clk sky130_fd_sc_hd__buf_2
+Xbuf5 plate_az_n_d vss vss dvdd dvdd plate_az_n sky130_fd_sc_hd__buf_2
+Xbuf6 plate_sig_d vss vss dvdd dvdd plate_sig sky130_fd_sc_hd__buf_2
+Xbuf7 plate_sig_n_d vss vss dvdd dvdd plate_sig_n sky130_fd_sc_hd__buf_2
+Xbuf8 hold_pre_d vss vss dvdd dvdd hold_pre sky130_fd_sc_hd__buf_2
+Xbuf9 hold_pre_n_d vss vss dvdd dvdd hold_pre_n sky130_fd_sc_hd__buf_2
+Xbuf10 hold_ref_az_d vss vss dvdd dvdd hold_ref_az sky130_fd_sc_hd__buf_2
+Xbuf11 hold_ref_az_n_d vss vss dvdd dvdd hold_ref_az_n sky130_fd_sc_hd__buf_2
+Xbuf12 loop_closed_d vss vss dvdd dvdd loop_closed sky130_fd_sc_hd__buf_2
+Xbuf13 loop_closed_n_d vss vss dvdd dvdd loop_closed_n sky130_fd_sc_hd__buf_2
+Xbuf14 latch_clk_d vss vss dvdd dvdd latch_clk sky130_fd_sc_hd__buf_2
 
 * INPUT SOURCES
 Vvin vin_src 0 {level}
