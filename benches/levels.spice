@@ -9,6 +9,8 @@ havenslope levels: five back-to-back conversions across the range
 
 * CONVERSIONS
 * The levels alternate between the ends of the range to show any memory of the last conversion.
+* The top level is the centre of code 250 and not 255 because at 255 the count saturates, so a late
+* decision would read the same code as a correct one.
 .param wake_edge = 4               $ first clock edge that samples pd low
 .param start_edge = {wake_edge + 130}
 .param start_1 = {(start_edge + 0.5)*tclk}
@@ -18,7 +20,7 @@ havenslope levels: five back-to-back conversions across the range
 .param start_5 = {start_4 + tconv}
 .param stop_time = {start_5 + 330*tclk}
 .param code_1 = 0
-.param code_2 = 255
+.param code_2 = 250
 .param code_3 = 64
 .param code_4 = 192
 .param code_5 = 128
