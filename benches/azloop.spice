@@ -8,6 +8,8 @@ auto-zero loop gain about its settled point
 .param step = 2m
 .param t_settled = {57*tclk}
 .param t_step = {t_settled + 100n}
+.csparam step_start = {t_step}
+.csparam step_size = {step}
 .include include/comparator_bench.spice
 
 * COMPARATOR
@@ -73,14 +75,7 @@ meas tran settled_g_col find v(xpreamp.g_col) at=1.14u
 meas tran settled_g_ramp find v(xpreamp.g_ramp) at=1.14u
 meas tran settled_o1 find v(o1) at=1.14u
 meas tran settled_o2 find v(o2) at=1.14u
-meas tran hold_before find v(hold) at=1.235u
-meas tran hold_peak max v(hold) from=1.24u to=3u
-meas tran hold_after find v(hold) at=3u
-let overshoot = (hold_peak - hold_after)/(hold_after - hold_before)
-if overshoot < 0
-  let overshoot = 0
-end
-print overshoot
+print step_start step_size
 
 * OPERATING POINT
 let delta_col = settled_g_col - settled_vpre
@@ -118,6 +113,12 @@ let ti_im = imag(ti)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt tv_re tv_im ti_re ti_im
+
+* STEP RESPONSE
+* hold is resampled at the transient's 0.2 ns step because a table must rise strictly in time.
+setplot tran1
+linearize v(hold)
+wrdata step.txt v(hold)
 .endc
 
 .end

@@ -13,7 +13,9 @@ CODE_COUNT = 256
 SAMPLE_DELAY_S = 2e-9  # after the valid crossing, code bits come from the same register
 LEVEL_COUNT = 5
 DELAY_COUNT = 5
-LOOP_NODES = ("g_col", "g_ramp", "o1", "o2")
+GATE_NODES = ("g_col", "g_ramp")
+OUTPUT_NODES = ("o1", "o2")
+LOOP_NODES = GATE_NODES + OUTPUT_NODES
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_FINITE = re.compile(r"[+-]?(?:nan|inf)", re.IGNORECASE)
@@ -276,19 +278,9 @@ def wrap_phase(angle):
     return (angle + math.pi) % (2 * math.pi) - math.pi
 
 
-def margin_from_overshoot(overshoot):
-    # A step without overshoot is at least critically damped and the second-order relation
-    # no longer applies; it is reported as 90 degrees, the margin of a single-pole loop.
-    if overshoot <= 0:
-        return 90.0
-    log_overshoot = math.log(overshoot)
-    zeta = -log_overshoot / math.sqrt(math.pi ** 2 + log_overshoot ** 2)
-    root = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
-    return math.degrees(math.atan(2 * zeta / root))
+# AUTO-ZERO LOOP, AC
 
-
-def azloop_figures(folder):
-    table = Table(folder / "loop.txt")
+def return_ratios(table):
     frequencies = table.scale("frequency")
     if frequencies[0] <= 0:
         raise FigureError(f"{table.path}: frequency {frequencies[0]} Hz is not positive")
@@ -305,7 +297,20 @@ def azloop_figures(folder):
         if denominator == 0 or numerator == 0:
             raise FigureError(f"{table.path}: return ratio undefined or zero at {frequency:.6g} Hz")
         ratios.append(numerator / denominator)
+    return frequencies, ratios
+
+
+def loop_margin(folder):
+    table = Table(folder / "loop.txt")
+    frequencies, ratios = return_ratios(table)
     gains_db = [20 * math.log10(abs(ratio)) for ratio in ratios]
+
+    # A return ratio near 180 degrees at low frequency is positive feedback, and its margin would read
+    # above 180 degrees.
+    start_phase = math.degrees(cmath.phase(ratios[0]))
+    if abs(start_phase) >= 90:
+        raise FigureError(f"{table.path}: return ratio at {frequencies[0]:.6g} Hz has phase "
+                          f"{start_phase:.4g} degrees, so the loop is not negative feedback")
 
     phases = [cmath.phase(ratios[0])]
     for previous, ratio in zip(ratios, ratios[1:]):
@@ -321,18 +326,154 @@ def azloop_figures(folder):
     fraction = gains_db[above] / (gains_db[above] - gains_db[below])
     log_start, log_stop = math.log10(frequencies[above]), math.log10(frequencies[below])
     unity_hz = 10 ** (log_start + fraction * (log_stop - log_start))
-    phase = phases[above] + fraction * (phases[below] - phases[above])
+    margin = 180 + math.degrees(phases[above] + fraction * (phases[below] - phases[above]))
+    if not 0 < margin <= 180:
+        raise FigureError(f"{table.path}: phase margin {margin:.4g} degrees lies outside (0, 180]")
+    return margin, unity_hz, gains_db[0]
 
+
+# AUTO-ZERO LOOP, STEP
+
+STEP_LEVELS = (0.1, 0.5, 0.9)
+STEP_BASE_S = 100e-9  # averaged before the step
+STEP_FINAL_SHARE = 0.05  # last part of the window averaged for the final value
+STEP_SETTLED_SHARE = 0.2  # last part of the window that must lie near the final value
+STEP_SETTLED_TOLERANCE = 0.02
+STEP_GAIN_RANGE = (0.5, 1.5)
+DAMPING_RANGE = (0.1, 10.0)
+
+
+def second_order_step(damping, x):
+    if damping < 1:
+        damped = math.sqrt(1 - damping ** 2)
+        return 1 - math.exp(-damping * x) * (math.cos(damped * x) + damping / damped * math.sin(damped * x))
+    if damping == 1:
+        return 1 - (1 + x) * math.exp(-x)
+    root = math.sqrt(damping ** 2 - 1)
+    slow, fast = damping - root, damping + root
+    return 1 - (fast * math.exp(-slow * x) - slow * math.exp(-fast * x)) / (fast - slow)
+
+
+def second_order_crossing(damping, level):
+    # in units of 1/omega_n
+    step = 0.01 * max(1.0, 2 * damping)
+    low = 0.0
+    while second_order_step(damping, low + step) < level:
+        low += step
+    high = low + step
+    for _ in range(50):
+        middle = (low + high) / 2
+        if second_order_step(damping, middle) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def second_order_times(damping):
+    return [second_order_crossing(damping, level) for level in STEP_LEVELS]
+
+
+def shape_ratio(times):
+    first, middle, last = times
+    return (middle - first) / (last - middle)
+
+
+def fit_damping(ratio, where):
+    # The shape ratio falls as the damping rises, toward 0.365 for a single pole.
+    low, high = (math.log(limit) for limit in DAMPING_RANGE)
+    lowest, highest = (shape_ratio(second_order_times(limit)) for limit in reversed(DAMPING_RANGE))
+    if not lowest <= ratio <= highest:
+        raise FigureError(f"{where}: 10/50/90% shape ratio {ratio:.4g} fits no two-pole closed loop "
+                          f"(damping {DAMPING_RANGE[0]} to {DAMPING_RANGE[1]})")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if shape_ratio(second_order_times(math.exp(middle))) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def margin_from_damping(damping):
+    root = math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
+    return math.degrees(math.atan(2 * damping / root)), root
+
+
+def average_between(times, values, start, stop, where):
+    chosen = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not chosen:
+        raise FigureError(f"{where}: no samples between {start:.6g} and {stop:.6g} s")
+    return sum(chosen) / len(chosen)
+
+
+def step_fit(folder, log):
+    table = Table(folder / "step.txt")
+    where = str(table.path)
+    times = table.scale("time")
+    values = table.column("hold")
+    start = log.value("step_start")
+    size = log.value("step_size")
+    if size == 0:
+        raise FigureError(f"{log.path}: step_size is zero")
+    if not times[0] <= start - STEP_BASE_S or start >= times[-1]:
+        raise FigureError(f"{where}: the table does not span the step at {start:.6g} s")
+
+    # Base, final value and settling
+    window = times[-1] - start
+    base = average_between(times, values, start - STEP_BASE_S, start, where)
+    final = average_between(times, values, times[-1] - STEP_FINAL_SHARE * window, times[-1], where)
+    response = final - base
+    gain = response / size
+    if not STEP_GAIN_RANGE[0] <= gain <= STEP_GAIN_RANGE[1]:
+        raise FigureError(f"{where}: hold moved {1000 * response:.4g} mV for a "
+                          f"{1000 * size:.4g} mV step")
+    settled_from = times[-1] - STEP_SETTLED_SHARE * window
+    worst = max(abs(value - final) for time, value in zip(times, values) if time >= settled_from)
+    if worst > STEP_SETTLED_TOLERANCE * abs(response):
+        raise FigureError(f"{where}: the step has not settled, {100 * worst / abs(response):.3g}% "
+                          f"off its final value after {settled_from:.6g} s")
+
+    # 10, 50 and 90% times
+    normalised = [(value - base) / response for value in values]
+    level_times = []
+    for level in STEP_LEVELS:
+        found = [time for time in crossings(times, normalised, level, rising=True) if time > start]
+        if not found:
+            raise FigureError(f"{where}: the step never reaches {100 * level:.0f}%")
+        level_times.append(found[0])
+    if not level_times[0] < level_times[1] < level_times[2]:
+        raise FigureError(f"{where}: the step's 10, 50 and 90% times are out of order")
+
+    damping = fit_damping(shape_ratio(level_times), where)
+    standard = second_order_times(damping)
+    natural = (standard[2] - standard[0]) / (level_times[2] - level_times[0])
+    margin, unity_share = margin_from_damping(damping)
+    return damping, margin, natural * unity_share / (2 * math.pi)
+
+
+def azloop_figures(folder):
+    margin, unity_hz, dc_gain_db = loop_margin(folder)
     log = RunLog(folder)
-    figures = [
-        ("phase_margin_deg", 180 + math.degrees(phase)),
-        ("unity_gain_hz", unity_hz),
-        ("dc_gain_db", gains_db[0]),
-        ("phase_margin_tran_deg", margin_from_overshoot(log.value("overshoot"))),
-    ]
+    damping, step_margin, step_unity_hz = step_fit(folder, log)
+
+    distances = {}
     for node in LOOP_NODES:
-        distance = log.value(f"op_{node}") - log.value(f"settled_{node}")
-        figures.append((f"op_distance_{node}_mv", 1000 * distance))
+        distances[node] = 1000 * (log.value(f"op_{node}") - log.value(f"settled_{node}"))
+
+    figures = [
+        ("phase_margin_deg", margin),
+        ("unity_gain_hz", unity_hz),
+        ("dc_gain_db", dc_gain_db),
+        ("step_damping", damping),
+        ("phase_margin_tran_deg", step_margin),
+        ("unity_gain_tran_hz", step_unity_hz),
+        ("margin_difference_deg", abs(margin - step_margin)),
+        ("unity_gain_ratio", step_unity_hz / unity_hz),
+    ]
+    figures += [(f"op_distance_{node}_mv", distance) for node, distance in distances.items()]
+    figures.append(("op_distance_gates_mv", max(abs(distances[node]) for node in GATE_NODES)))
+    figures.append(("op_distance_outputs_mv", max(abs(distances[node]) for node in OUTPUT_NODES)))
     return figures
 
 

@@ -248,10 +248,20 @@ class OffsetTest(FigureCase):
 GAIN = 1000.0
 POLE_1 = 2 * math.pi * 1e3
 POLE_2 = 2 * math.pi * 1e6
+STEP_START = 2e-6
+STEP_SIZE = 2e-3
+HOLD_BASE = 0.7
+DISTANCES = {"g_col": 1.2, "g_ramp": -0.4, "o1": 3.0, "o2": -2.5}
 
 
 def two_pole(omega):
     return GAIN / ((1 + 1j * omega / POLE_1) * (1 + 1j * omega / POLE_2))
+
+
+def two_pole_closed_loop():
+    # T/(1+T) of the two-pole loop is a second-order section
+    natural = math.sqrt(POLE_1 * POLE_2 * (1 + GAIN))
+    return (POLE_1 + POLE_2) / (2 * natural), natural
 
 
 def impedance_ratio(omega):
@@ -270,9 +280,36 @@ def loop_text(points):
     return "\n".join(lines) + "\n"
 
 
-def azloop_log(overshoot):
-    values = {"overshoot": overshoot}
-    distances = {"g_col": 1.2, "g_ramp": -0.4, "o1": 3.0, "o2": -2.5}
+def step_text(damping, natural, gain=1.0, drift=0.0, stop=None):
+    # y'' + 2 zeta wn y' + wn^2 y = wn^2, by RK4 with 20 substeps a row
+    row_step = 0.02 / natural
+    stop = stop or STEP_START + 40 / (damping * natural)
+    substep = row_step / 20
+
+    def slope(position, speed):
+        return speed, natural ** 2 * (1 - position) - 2 * damping * natural * speed
+
+    lines = [" time v(hold)"]
+    time, position, speed = 0.0, 0.0, 0.0
+    while time <= stop:
+        hold = HOLD_BASE
+        if time >= STEP_START:
+            hold += gain * STEP_SIZE * position + drift * (time - STEP_START)
+        lines.append(f" {time:.12e} {hold:.12e}")
+        if time >= STEP_START:
+            for _ in range(20):
+                k1 = slope(position, speed)
+                k2 = slope(position + k1[0] * substep / 2, speed + k1[1] * substep / 2)
+                k3 = slope(position + k2[0] * substep / 2, speed + k2[1] * substep / 2)
+                k4 = slope(position + k3[0] * substep, speed + k3[1] * substep)
+                position += substep * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]) / 6
+                speed += substep * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]) / 6
+        time += row_step
+    return "\n".join(lines) + "\n"
+
+
+def azloop_log(distances=DISTANCES):
+    values = {"step_start": STEP_START, "step_size": STEP_SIZE}
     for node, millivolts in distances.items():
         values[f"settled_{node}"] = 0.8
         values[f"op_{node}"] = 0.8 + millivolts / 1000
@@ -287,12 +324,22 @@ def analytic_margin():
     return crossing / (2 * math.pi), margin
 
 
+def standard_margin(damping):
+    # margin and unity gain, over wn, of wn^2/(s (s + 2 zeta wn))
+    crossing = math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
+    return math.degrees(math.atan(2 * damping / crossing)), crossing
+
+
 class AzloopTest(FigureCase):
     def setUp(self):
         frequencies = [10 ** (1 + index / 40) for index in range(281)]
         self.points = [(frequency, two_pole(2 * math.pi * frequency),
                         impedance_ratio(2 * math.pi * frequency)) for frequency in frequencies]
-        self.zeta_half = math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+        self.step = step_text(*two_pole_closed_loop())
+
+    def azloop_files(self, points=None, step=None, log=None):
+        return {"loop.txt": loop_text(points or self.points), "step.txt": step or self.step,
+                "run.log": log or azloop_log()}
 
     def test_two_pole_loop(self):
         # Tv alone would give about 60 degrees here and Ti alone about 100
@@ -300,40 +347,97 @@ class AzloopTest(FigureCase):
         table = loop_text(self.points)
         swapped = table.replace("tv_", "tx_").replace("ti_", "tv_").replace("tx_", "ti_")
         for text in (table, swapped):
-            figures = self.figures("azloop", {"loop.txt": text, "run.log": azloop_log(self.zeta_half)})
+            files = {**self.azloop_files(), "loop.txt": text}
+            figures = self.figures("azloop", files)
             self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=0.2)
             self.assertAlmostEqual(figures["unity_gain_hz"] / unity_hz, 1, delta=0.01)
             self.assertAlmostEqual(figures["dc_gain_db"], 20 * math.log10(abs(two_pole(2 * math.pi * 10))),
                                    places=3)
-            self.assertAlmostEqual(figures["phase_margin_tran_deg"], 51.827, places=2)
+            self.assertAlmostEqual(figures["step_damping"], two_pole_closed_loop()[0], delta=0.005)
+            self.assertAlmostEqual(figures["phase_margin_tran_deg"], margin, delta=0.3)
+            self.assertAlmostEqual(figures["unity_gain_tran_hz"] / unity_hz, 1, delta=0.01)
+            self.assertLess(figures["margin_difference_deg"], 0.3)
             self.assertFigures(figures, {
                 "op_distance_g_col_mv": 1.2, "op_distance_g_ramp_mv": -0.4,
-                "op_distance_o1_mv": 3.0, "op_distance_o2_mv": -2.5})
+                "op_distance_o1_mv": 3.0, "op_distance_o2_mv": -2.5,
+                "op_distance_gates_mv": 1.2, "op_distance_outputs_mv": 3.0})
+
+    def test_step_margin_both_sides_of_ac(self):
+        _, margin = analytic_margin()
+        natural = 2 * math.pi * 2e6
+        for damping in (0.3, 0.6, 1.2):
+            with self.subTest(damping=damping):
+                step_margin, crossing = standard_margin(damping)
+                figures = self.figures("azloop", self.azloop_files(step=step_text(damping, natural)))
+                self.assertAlmostEqual(figures["step_damping"], damping, delta=0.005)
+                self.assertAlmostEqual(figures["phase_margin_tran_deg"], step_margin, delta=0.2)
+                self.assertAlmostEqual(figures["unity_gain_tran_hz"], natural * crossing / (2 * math.pi),
+                                       delta=0.005 * natural)
+                self.assertAlmostEqual(figures["margin_difference_deg"],
+                                       abs(figures["phase_margin_tran_deg"] - figures["phase_margin_deg"]),
+                                       places=3)
+                self.assertGreater(figures["margin_difference_deg"], 5)
+
+    def test_largest_distance_both_orders(self):
+        for distances, gates, outputs in (
+                ({"g_col": -1.5, "g_ramp": 0.3, "o1": 2.0, "o2": -4.0}, 1.5, 4.0),
+                ({"g_col": 0.3, "g_ramp": -1.5, "o1": -4.0, "o2": 2.0}, 1.5, 4.0)):
+            with self.subTest(distances=distances):
+                figures = self.figures("azloop", self.azloop_files(log=azloop_log(distances)))
+                self.assertFigures(figures, {"op_distance_gates_mv": gates, "op_distance_outputs_mv": outputs})
 
     def test_first_crossing_both_orders(self):
         for phases, margin in (((-120, -150), 60), ((-150, -120), 30)):
             with self.subTest(phases=phases):
                 points = [(frequency, cmath.rect(magnitude, math.radians(phase)), 0.5)
                           for frequency, magnitude, phase in (
-                              (1e2, 2, phases[0]), (1e3, 0.5, phases[0]),
+                              (1e1, 4, -10), (1e2, 2, phases[0]), (1e3, 0.5, phases[0]),
                               (1e4, 2, phases[1]), (1e5, 0.5, phases[1]))]
-                figures = self.figures("azloop", {"loop.txt": loop_text(points),
-                                                  "run.log": azloop_log(0.0)})
-                self.assertFigures(figures, {"phase_margin_deg": margin, "dc_gain_db": 6.0206,
-                                             "phase_margin_tran_deg": 90})
+                figures = self.figures("azloop", self.azloop_files(points=points))
+                self.assertFigures(figures, {"phase_margin_deg": margin, "dc_gain_db": 12.0412})
                 self.assertAlmostEqual(figures["unity_gain_hz"], 10 ** 2.5, delta=0.5)
 
+    def test_positive_feedback_fails(self):
+        inverted = [(frequency, -ratio, impedances) for frequency, ratio, impedances in self.points]
+        self.fails("azloop", self.azloop_files(points=inverted), "not negative feedback")
+
+    def test_margin_outside_range_fails(self):
+        points = [(frequency, cmath.rect(magnitude, math.radians(phase)), 0.5)
+                  for frequency, magnitude, phase in ((1e1, 4, -10), (1e2, 2, -120), (1e3, 0.5, -260))]
+        self.fails("azloop", self.azloop_files(points=points), "outside (0, 180]")
+
     def test_bad_loops(self):
-        log = azloop_log(0.05)
         below = [(frequency, ratio / 2000, impedances) for frequency, ratio, impedances in self.points]
-        self.fails("azloop", {"loop.txt": loop_text(below), "run.log": log}, "starts at or below 1")
+        self.fails("azloop", self.azloop_files(points=below), "starts at or below 1")
         above = [(frequency, ratio * 1e6, impedances) for frequency, ratio, impedances in self.points]
-        self.fails("azloop", {"loop.txt": loop_text(above), "run.log": log}, "never falls through 1")
-        self.fails("azloop", {"run.log": log}, "loop.txt")
-        self.fails("azloop", {"loop.txt": loop_text(self.points),
-                              "run.log": log.replace("op_o2", "op_x")}, "op_o2")
-        self.fails("azloop", {"loop.txt": loop_text(self.points).replace("ti_im", "ti_q"),
-                              "run.log": log}, "no column ti_im")
+        self.fails("azloop", self.azloop_files(points=above), "never falls through 1")
+        files = self.azloop_files()
+        self.fails("azloop", {name: files[name] for name in ("run.log", "step.txt")}, "loop.txt")
+        self.fails("azloop", {**files, "run.log": files["run.log"].replace("op_o2", "op_x")}, "op_o2")
+        self.fails("azloop", {**files, "loop.txt": files["loop.txt"].replace("ti_im", "ti_q")},
+                   "no column ti_im")
+
+    def test_bad_steps(self):
+        damping, natural = two_pole_closed_loop()
+        files = self.azloop_files()
+        self.fails("azloop", {name: files[name] for name in ("run.log", "loop.txt")}, "step.txt")
+        self.fails("azloop", {**files, "run.log": files["run.log"].replace("step_start", "step_x")},
+                   "step_start")
+        self.fails("azloop", {**files, "step.txt": step_text(damping, natural, gain=0.01)},
+                   "hold moved 0.02 mV for a 2 mV step")
+        self.fails("azloop", {**files, "step.txt": step_text(damping, natural, gain=-1)}, "hold moved -2 mV")
+        ringing = step_text(0.02, natural, stop=STEP_START + 30 / natural)
+        self.fails("azloop", {**files, "step.txt": ringing}, "has not settled")
+        drifting = step_text(damping, natural, drift=40.0)
+        self.fails("azloop", {**files, "step.txt": drifting}, "has not settled")
+        lines = self.step.splitlines()
+        jump = [lines[0]]
+        times = [float(line.split()[0]) for line in lines[1:]]
+        begin = STEP_START + 2 * (times[1] - times[0])
+        for time in times:
+            rise = 0.6 + 0.4 * (1 - math.exp(-(time - begin) * natural)) if time > begin else 0
+            jump.append(f" {time:.12e} {HOLD_BASE + STEP_SIZE * rise:.12e}")
+        self.fails("azloop", {**files, "step.txt": "\n".join(jump) + "\n"}, "fits no two-pole closed loop")
 
 
 # DELAY, POWER AND POWER-DOWN
