@@ -18,23 +18,55 @@ module reset_test;
     int seed = 17;
     int unknown = 0;
 
-    task automatic count_unknown(input string name, input logic [7:0] value, input int width);
+    task automatic count_unknown(input string phase, input string name, input logic [7:0] value,
+                                 input int width);
         for (int i = 0; i < width; i++)
             if (value[i] === 1'bx || value[i] === 1'bz) begin
                 unknown++;
-                $display("unknown after reset: %s bit %0d", name, i);
+                $display("unknown %s: %s bit %0d", phase, name, i);
                 break;
             end
+    endtask
+
+    task automatic sample(input string phase);
+        #1;
+        count_unknown(phase, "code", code, 8);
+        count_unknown(phase, "valid", valid, 1);
+        count_unknown(phase, "ready", ready, 1);
+        count_unknown(phase, "latch_clk", latch_clk, 1);
+        count_unknown(phase, "bias_en", bias_en, 1);
+        count_unknown(phase, "bias_en_n", bias_en_n, 1);
+        count_unknown(phase, "preset", preset, 1);
+        count_unknown(phase, "preset_n", preset_n, 1);
+        count_unknown(phase, "plate_az", plate_az, 1);
+        count_unknown(phase, "plate_az_n", plate_az_n, 1);
+        count_unknown(phase, "plate_sig", plate_sig, 1);
+        count_unknown(phase, "plate_sig_n", plate_sig_n, 1);
+        count_unknown(phase, "hold_pre", hold_pre, 1);
+        count_unknown(phase, "hold_pre_n", hold_pre_n, 1);
+        count_unknown(phase, "hold_ref_az", hold_ref_az, 1);
+        count_unknown(phase, "hold_ref_az_n", hold_ref_az_n, 1);
+        count_unknown(phase, "loop_closed", loop_closed, 1);
+        count_unknown(phase, "loop_closed_n", loop_closed_n, 1);
     endtask
 
     initial begin
         // RESET WITH EVERY INPUT UNKNOWN
         #7;
         rst_n = 1'b0;
-        #33;
+        sample("in reset, clock unknown");
+
+        // FIRST CLOCK LEVELS UNDER RESET
+        // The clock goes high before it is ever low, so nothing but the reset can have set the
+        // latch clock gate.
+        #4  clk = 1'b1;
+        sample("in reset, clock high");
+        #10 clk = 1'b0;
+        sample("in reset, clock low");
 
         // RANDOM INPUTS UNDER RESET
         repeat (40) begin
+            #4;
             clk   = $urandom(seed) % 2;
             seed  = seed + 1;
             pd    = $urandom(seed) % 2;
@@ -43,7 +75,7 @@ module reset_test;
             seed  = seed + 1;
             cmp   = $urandom(seed) % 2;
             seed  = seed + 1;
-            #5;
+            sample(clk ? "in reset, clock high" : "in reset, clock low");
         end
 
         // RELEASE ON A FALLING CLOCK EDGE
@@ -55,30 +87,14 @@ module reset_test;
         clk   = 1'b0;
         #5;
         rst_n = 1'b1;
+        sample("at release, clock low");
         repeat (4) begin
-            #5  clk = 1'b1;
-            #10 clk = 1'b0;
-            #5;
+            #4  clk = 1'b1;
+            sample("after release, clock high");
+            #9  clk = 1'b0;
+            sample("after release, clock low");
+            #4;
         end
-
-        count_unknown("code", code, 8);
-        count_unknown("valid", valid, 1);
-        count_unknown("ready", ready, 1);
-        count_unknown("latch_clk", latch_clk, 1);
-        count_unknown("bias_en", bias_en, 1);
-        count_unknown("bias_en_n", bias_en_n, 1);
-        count_unknown("preset", preset, 1);
-        count_unknown("preset_n", preset_n, 1);
-        count_unknown("plate_az", plate_az, 1);
-        count_unknown("plate_az_n", plate_az_n, 1);
-        count_unknown("plate_sig", plate_sig, 1);
-        count_unknown("plate_sig_n", plate_sig_n, 1);
-        count_unknown("hold_pre", hold_pre, 1);
-        count_unknown("hold_pre_n", hold_pre_n, 1);
-        count_unknown("hold_ref_az", hold_ref_az, 1);
-        count_unknown("hold_ref_az_n", hold_ref_az_n, 1);
-        count_unknown("loop_closed", loop_closed, 1);
-        count_unknown("loop_closed_n", loop_closed_n, 1);
 
         $display("reset_unknown_outputs = %0d", unknown);
         $finish;
