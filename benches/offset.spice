@@ -19,11 +19,18 @@ Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az p
 * of error on the residuals and 20 mV/us leaves about 1.2 mV on the raw offset. The raw window
 * is +/-100 mV because the raw offset of one tt sample in 30 lay beyond 40 mV.
 .param t_window = {t_ramp + abs(level - window - 20m)/ramp_slope}
-Vramp ramp_src 0 pwl(0 20m {t_ramp} 20m {t_window} {level - window} {t_window + 2*window/slow_slope} {level + window})
+.param t_window_end = {t_window + 2*window/slow_slope}
+.csparam window_start = {t_window}
+.csparam window_stop = {t_window_end}
+Vramp ramp_src 0 pwl(0 20m {t_ramp} 20m {t_window} {level - window} {t_window_end} {level + window})
 
 .control
 set num_threads=1
-save vdd xcmp.o3 xcmp.plate_ramp xcmp.plate_col
+save vdd xcmp.o3 ramp_src vin_src
+
+* Each residual is the ramp source less the column source at the last fall of o3, so leakage
+* into the source impedances counts. The crossing time is printed with the slow window's bounds
+* because a fall outside the window is no crossing (the preset edge, or an offset beyond it).
 
 * AFTER AUTO-ZERO
 * The latch clock is held low, so the slow ramp runs with long time steps. The latch still
@@ -33,24 +40,30 @@ reset
 tran 10n 21.4u 0 20n
 let half = v(vdd)[0]/2
 meas tran t_low when v(xcmp.o3)=$&half fall=last
-meas tran cross_low find v(xcmp.plate_ramp) at=t_low
-meas tran level_low find v(xcmp.plate_col) at=t_low
+meas tran cross_low find v(ramp_src) at=t_low
+meas tran level_low find v(vin_src) at=t_low
+echo "window_start_low = $&window_start"
+echo "window_stop_low = $&window_stop"
 
 alterparam position = 0.5
 reset
 tran 10n 23.9u 0 20n
 let half = v(vdd)[0]/2
 meas tran t_mid when v(xcmp.o3)=$&half fall=last
-meas tran cross_mid find v(xcmp.plate_ramp) at=t_mid
-meas tran level_mid find v(xcmp.plate_col) at=t_mid
+meas tran cross_mid find v(ramp_src) at=t_mid
+meas tran level_mid find v(vin_src) at=t_mid
+echo "window_start_mid = $&window_start"
+echo "window_stop_mid = $&window_stop"
 
 alterparam position = 1
 reset
 tran 10n 26.5u 0 20n
 let half = v(vdd)[0]/2
 meas tran t_high when v(xcmp.o3)=$&half fall=last
-meas tran cross_high find v(xcmp.plate_ramp) at=t_high
-meas tran level_high find v(xcmp.plate_col) at=t_high
+meas tran cross_high find v(ramp_src) at=t_high
+meas tran level_high find v(vin_src) at=t_high
+echo "window_start_high = $&window_start"
+echo "window_stop_high = $&window_stop"
 
 * BEFORE AUTO-ZERO
 * The loop never closes and hold stays on vaz until hold_ref opens, so the gates carry only
@@ -63,8 +76,10 @@ reset
 tran 10n 13.6u 0 20n
 let half = v(vdd)[0]/2
 meas tran t_raw when v(xcmp.o3)=$&half fall=last
-meas tran raw_cross find v(xcmp.plate_ramp) at=t_raw
-meas tran raw_level find v(xcmp.plate_col) at=t_raw
+meas tran raw_cross find v(ramp_src) at=t_raw
+meas tran raw_level find v(vin_src) at=t_raw
+echo "window_start_raw = $&window_start"
+echo "window_stop_raw = $&window_stop"
 .endc
 
 .end

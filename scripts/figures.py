@@ -264,12 +264,22 @@ def wakeup_figures(folder):
     ]
 
 
+def window_crossing(log, name):
+    time = log.value(f"t_{name}")
+    start, stop = log.value(f"window_start_{name}"), log.value(f"window_stop_{name}")
+    if not start <= time <= stop:
+        raise FigureError(f"{log.path}: o3 last falls at {time:.6g} s, outside the slow window "
+                          f"{start:.6g} to {stop:.6g} s, so the {name} run found no crossing")
+
+
 def offset_figures(folder):
     log = RunLog(folder)
     figures = []
     for position in ("low", "mid", "high"):
+        window_crossing(log, position)
         shift = log.value(f"cross_{position}") - log.value(f"level_{position}")
         figures.append((f"residual_{position}_mv", 1000 * shift))
+    window_crossing(log, "raw")
     figures.append(("raw_offset_mv", 1000 * (log.value("raw_cross") - log.value("raw_level"))))
     return figures
 

@@ -219,12 +219,24 @@ OFFSET_LOG = """\
 cross_low = 5.0e-01
 level_low = 2.0000000000e-02
    CROSS_LOW            =  2.150000e-02 targ= 1.000000e-06 trig= 0.000000e+00
+t_low = 1.1e-05
+window_start_low = 1.375e-06
+window_stop_low = 2.1375e-05
 level_mid = 7.0e-01
 cross_mid = 6.988e-01
+t_mid = 1.3e-05
+window_start_mid = 3.86e-06
+window_stop_mid = 2.386e-05
 level_high = 1.38
 cross_high = 1.3804
+t_high = 1.6e-05
+window_start_high = 6.35e-06
+window_stop_high = 2.635e-05
 raw_level = 7.0e-01
 raw_cross = 7.123e-01
+t_raw = 9.5e-06
+window_start_raw = 3.58e-06
+window_stop_raw = 1.358e-05
 """
 
 
@@ -235,8 +247,23 @@ class OffsetTest(FigureCase):
             "residual_low_mv": 1.5, "residual_mid_mv": -1.2,
             "residual_high_mv": 0.4, "raw_offset_mv": 12.3})
 
+    def test_crossing_outside_window(self):
+        # the preset edge, before the window, and a fall after it
+        for name, time in (("low", "1.9e-07"), ("mid", "2.4e-05"), ("raw", "3.5e-06")):
+            with self.subTest(name=name):
+                log = OFFSET_LOG + f"t_{name} = {time}\n"
+                self.fails("offset", {"run.log": log}, "outside the slow window")
+                self.fails("offset", {"run.log": log}, f"the {name} run found no crossing")
+
+    def test_crossing_on_window_edges(self):
+        log = OFFSET_LOG + "t_high = 6.35e-06\nt_low = 2.1375e-05\n"
+        self.assertFigures(self.figures("offset", {"run.log": log}), {"residual_high_mv": 0.4})
+
     def test_missing_failed_garbled(self):
         self.fails("offset", {}, "run.log")
+        self.fails("offset", {"run.log": OFFSET_LOG.replace("window_stop_mid", "window_x")},
+                   "window_stop_mid")
+        self.fails("offset", {"run.log": OFFSET_LOG + "t_high = failed\n"}, "t_high failed")
         self.fails("offset", {"run.log": OFFSET_LOG.replace("raw_cross", "raw_x")}, "raw_cross")
         self.fails("offset", {"run.log": OFFSET_LOG + "cross_mid = failed\n"}, "cross_mid failed")
         self.fails("offset", {"run.log": OFFSET_LOG + "level_high = 1.3.8\n"}, "'1.3.8'")
