@@ -4,10 +4,11 @@ havenslope powerdown: supply current and clamped nodes in power-down
 .include include/column.spice
 
 * TIMING
-* pd is high from the start. The nodes are given 3 us to settle, and the current is averaged
-* and the nodes read over the 2 us after that.
-.param settle_time = 3u
-.param stop_time = 5u
+* pd is high from the start. The current keeps falling for microseconds, so it is averaged over
+* each 1 us window up to stop_time and the nodes are read over the last window.
+.param window = 1u
+.param window_count = 40
+.param stop_time = {window*window_count}
 
 * STIMULUS
 * The clock keeps running, so the latch clock gate is exercised as well.
@@ -18,7 +19,10 @@ Vramp ramp_source 0 {ramp_low}
 
 * FIGURES
 .meas tran supply param='vdd'
-.csparam average_from = {settle_time}
+.meas tran window_s param='window'
+.csparam window_length = {window}
+.csparam windows = {window_count}
+.csparam average_from = {stop_time - window}
 .csparam average_to = {stop_time}
 
 .save i(vvdd)
@@ -35,8 +39,23 @@ Vramp ramp_source 0 {ramp_low}
 set num_threads=1
 run
 
-* Only the analog supply is averaged. The control buffers draw from dvdd.
-meas tran analog_average_a avg i(vvdd) from=$&average_from to=$&average_to
+* WINDOWS
+* Only the analog supply is averaged. The control buffers draw from dvdd. A failed measure keeps
+* its old value, so each window starts from a positive value that a supply sourcing current
+* never reaches.
+let index = 0
+while index < windows
+  let from = index*window_length
+  let to = from + window_length
+  let index = index + 1
+  let window_average = 1
+  meas tran window_average avg i(vvdd) from=$&from to=$&to
+  if window_average > 0.5
+    echo "current_$&index = failed"
+  else
+    echo "current_$&index = $&window_average"
+  end
+end
 
 * CLAMPED NODES
 meas tran high_o1 avg v(xadc.xcomparator.o1) from=$&average_from to=$&average_to

@@ -510,9 +510,36 @@ def power_figures(folder):
     ]
 
 
+# A window within 10% of the last one, or within 1 nA, counts as settled. The floor keeps the
+# picoamp drift of the cold corners from reading as an unsettled current.
+SETTLED_BAND = 0.1
+SETTLED_FLOOR_UA = 0.001
+
+
+def settled_current(log):
+    window_s = log.value("window_s")
+    if window_s <= 0:
+        raise FigureError(f"{log.path}: window_s {window_s:.6g} s is not positive")
+    currents = [-1e6 * value for value in log.series("current_")]
+    if len(currents) < 2:
+        raise FigureError(f"{log.path}: {len(currents)} current window, at least 2 needed")
+
+    # The current must lie in the band for the second half of the run at least.
+    settled = currents[-1]
+    band = max(SETTLED_BAND * abs(settled), SETTLED_FLOOR_UA)
+    outside = [index for index, current in enumerate(currents) if abs(current - settled) > band]
+    settle_s = (outside[-1] + 1) * window_s if outside else 0.0
+    stop_s = len(currents) * window_s
+    if settle_s > stop_s / 2:
+        raise FigureError(f"{log.path}: the current is still moving, {currents[outside[-1]]:.4g} uA in "
+                          f"the window ending at {1e6 * settle_s:.4g} us against {settled:.4g} uA at "
+                          f"{1e6 * stop_s:.4g} us")
+    return settled, settle_s
+
+
 def powerdown_figures(folder):
     log = RunLog(folder)
-    current = -1e6 * log.value("analog_average_a")
+    current, settle_s = settled_current(log)
     supply = log.value("supply")
 
     # Deviation toward the other rail
@@ -528,6 +555,7 @@ def powerdown_figures(folder):
     print(f"worst clamp: {worst}", file=sys.stderr)
     return [
         ("analog_current_ua", current),
+        ("settle_us", 1e6 * settle_s),
         ("clamp_error_mv", 1000 * deviations[worst]),
     ]
 

@@ -498,6 +498,14 @@ class PowerTest(FigureCase):
                    "not a finite number")
 
 
+def powerdown_log(clamps, currents_ua=None, window_s=1e-6):
+    if currents_ua is None:
+        currents_ua = [0.21 + 0.5 * math.exp(-index / 2) for index in range(20)]
+    values = {"window_s": window_s, "supply": 1.6, **clamps}
+    values.update({f"current_{index}": -1e-6 * current for index, current in enumerate(currents_ua, 1)})
+    return log_text(values)
+
+
 class PowerdownTest(FigureCase):
     def test_worst_clamp_both_orders(self):
         cases = (
@@ -508,16 +516,53 @@ class PowerdownTest(FigureCase):
         )
         for clamps, worst_mv, worst in cases:
             with self.subTest(clamps=clamps):
-                log = log_text({"analog_average_a": -2.1e-7, "supply": 1.6, **clamps})
-                result, figures = run_figures("powerdown", {"run.log": log})
+                result, figures = run_figures("powerdown", {"run.log": powerdown_log(clamps)})
                 self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertFigures(figures, {"analog_current_ua": 0.21, "clamp_error_mv": worst_mv})
+                self.assertAlmostEqual(figures["clamp_error_mv"], worst_mv, places=4)
                 self.assertIn(worst, result.stderr)
 
+    def test_settled_current(self):
+        # 0.5 uA decaying with a 2 us time constant onto 0.21 uA enters the 10% band after 7 windows
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001})})
+        self.assertAlmostEqual(figures["analog_current_ua"], 0.21 + 0.5 * math.exp(-19 / 2), places=6)
+        self.assertAlmostEqual(figures["settle_us"], 7, places=6)
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=2e-6)})
+        self.assertAlmostEqual(figures["settle_us"], 14, places=6)
+
+    def test_rising_and_flat_current(self):
+        rising = [0.3 - 0.2 * math.exp(-index / 2) for index in range(20)]
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, rising)})
+        self.assertAlmostEqual(figures["analog_current_ua"], rising[-1], places=6)
+        self.assertAlmostEqual(figures["settle_us"], 4, places=6)
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2] * 4)})
+        self.assertFigures(figures, {"analog_current_ua": 0.2, "settle_us": 0})
+
+    def test_floor_of_band(self):
+        # a 1.5 nA step is outside the 1 nA floor, a 0.5 nA one inside it
+        tiny = [0.0021] * 5 + [0.0006] * 15
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        self.assertFigures(figures, {"analog_current_ua": 0.0006, "settle_us": 5}, places=7)
+        tiny = [0.0011] * 5 + [0.0006] * 15
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        self.assertFigures(figures, {"settle_us": 0}, places=7)
+
+    def test_moving_current_fails(self):
+        falling = [0.1 + 0.5 * math.exp(-index / 8) for index in range(20)]
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, falling)}, "still moving")
+        step = [0.2] * 10 + [0.4] * 9
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, step)}, "still moving")
+
     def test_bad_powerdown(self):
-        self.fails("powerdown", {"run.log": "analog_average_a = -2.1e-7\nsupply = 1.6\n"}, "no high_NODE")
-        self.fails("powerdown", {"run.log": "analog_average_a = -2.1e-7\nsupply = 1.6\nlow_o2 = 0.0x1\n"},
-                   "low_o2")
+        self.fails("powerdown", {"run.log": powerdown_log({})}, "no high_NODE")
+        self.fails("powerdown", {"run.log": powerdown_log({}) + "low_o2 = 0.0x1\n"}, "low_o2")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}) + "current_7 = failed\n"},
+                   "current_7 failed")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2])}, "at least 2")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("current_3", "current_x")},
+                   "not numbered")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=0)}, "not positive")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("window_s", "window")},
+                   "no value for window_s")
 
 
 class CommandLineTest(unittest.TestCase):
