@@ -5,7 +5,7 @@ auto-zero loop gain about its settled point
 .param loop_on = 1
 .param clock_on = 1
 .param az_clocks = 148
-.param step = 2m
+.param step = 0.2m
 .param t_settled = {57*tclk}
 .param t_step = {t_settled + 100n}
 .csparam step_start = {t_step}
@@ -76,6 +76,17 @@ meas tran settled_g_ramp find v(xpreamp.g_ramp) at=1.14u
 meas tran settled_o1 find v(o1) at=1.14u
 meas tran settled_o2 find v(o2) at=1.14u
 print step_start step_size
+set step_plot = $curplot
+
+* REFERENCE WITHOUT THE STEP
+* The same transient without the step is subtracted from the stepped one, which removes the
+* auto-zero's own settling and the clock ripple. The step is small because larger ones settle
+* with a slow tail that grows with their size, which the fit reads as extra damping.
+alterparam step = 0
+reset
+tran 0.2n 3u 0 2n
+set reference_plot = $curplot
+setplot $step_plot
 
 * OPERATING POINT
 let delta_col = settled_g_col - settled_vpre
@@ -101,10 +112,11 @@ print op_g_col op_g_ramp op_o1 op_o2
 * LOOP GAIN
 save o2 o2_probe vinject#branch vsense#branch
 ac dec 20 1k 1g
+set voltage_plot = $curplot
 alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 20 1k 1g
-let tv = -ac1.v(o2)/ac1.v(o2_probe)
+let tv = -{$voltage_plot}.v(o2)/{$voltage_plot}.v(o2_probe)
 let ti = i(vinject)/i(vsense)
 let tv_re = real(tv)
 let tv_im = imag(tv)
@@ -115,10 +127,13 @@ set wr_vecnames
 wrdata loop.txt tv_re tv_im ti_re ti_im
 
 * STEP RESPONSE
-* hold is resampled at the transient's 0.2 ns step because a table must rise strictly in time.
-setplot tran1
+* hold is resampled onto one uniform grid for both runs because a table must rise strictly in time.
+setplot $step_plot
 linearize v(hold)
 wrdata step.txt v(hold)
+setplot $reference_plot
+linearize v(hold)
+wrdata step_reference.txt v(hold)
 .endc
 
 .end

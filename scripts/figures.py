@@ -421,7 +421,13 @@ def step_fit(folder, log):
     table = Table(folder / "step.txt")
     where = str(table.path)
     times = table.scale("time")
-    values = table.column("hold")
+    reference = Table(folder / "step_reference.txt")
+    reference_times = reference.scale("time")
+    if reference_times[0] > times[0] or reference_times[-1] < times[-1]:
+        raise FigureError(f"{reference.path} does not span {table.path}")
+    reference_where = f"{reference.path}: hold"
+    values = [value - interpolate(reference_times, reference.column("hold"), time, reference_where)
+              for time, value in zip(times, table.column("hold"))]
     start = log.value("step_start")
     size = log.value("step_size")
     if size == 0:

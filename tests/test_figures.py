@@ -307,7 +307,12 @@ def loop_text(points):
     return "\n".join(lines) + "\n"
 
 
-def step_text(damping, natural, gain=1.0, drift=0.0, stop=None):
+def background(time):
+    # the auto-zero still settling, which the reference run carries as well
+    return HOLD_BASE + 5e-3 * math.exp(-time / 1e-6)
+
+
+def step_files(damping, natural, gain=1.0, drift=0.0, stop=None):
     # y'' + 2 zeta wn y' + wn^2 y = wn^2, by RK4 with 20 substeps a row
     row_step = 0.02 / natural
     stop = stop or STEP_START + 40 / (damping * natural)
@@ -316,13 +321,14 @@ def step_text(damping, natural, gain=1.0, drift=0.0, stop=None):
     def slope(position, speed):
         return speed, natural ** 2 * (1 - position) - 2 * damping * natural * speed
 
-    lines = [" time v(hold)"]
+    step, reference = [" time v(hold)"], [" time v(hold)"]
     time, position, speed = 0.0, 0.0, 0.0
     while time <= stop:
-        hold = HOLD_BASE
+        hold = background(time)
+        reference.append(f" {time:.12e} {hold:.12e}")
         if time >= STEP_START:
             hold += gain * STEP_SIZE * position + drift * (time - STEP_START)
-        lines.append(f" {time:.12e} {hold:.12e}")
+        step.append(f" {time:.12e} {hold:.12e}")
         if time >= STEP_START:
             for _ in range(20):
                 k1 = slope(position, speed)
@@ -332,7 +338,7 @@ def step_text(damping, natural, gain=1.0, drift=0.0, stop=None):
                 position += substep * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]) / 6
                 speed += substep * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]) / 6
         time += row_step
-    return "\n".join(lines) + "\n"
+    return {"step.txt": "\n".join(step) + "\n", "step_reference.txt": "\n".join(reference) + "\n"}
 
 
 def azloop_log(distances=DISTANCES):
@@ -362,10 +368,10 @@ class AzloopTest(FigureCase):
         frequencies = [10 ** (1 + index / 40) for index in range(281)]
         self.points = [(frequency, two_pole(2 * math.pi * frequency),
                         impedance_ratio(2 * math.pi * frequency)) for frequency in frequencies]
-        self.step = step_text(*two_pole_closed_loop())
+        self.step = step_files(*two_pole_closed_loop())
 
     def azloop_files(self, points=None, step=None, log=None):
-        return {"loop.txt": loop_text(points or self.points), "step.txt": step or self.step,
+        return {"loop.txt": loop_text(points or self.points), **(step or self.step),
                 "run.log": log or azloop_log()}
 
     def test_two_pole_loop(self):
@@ -395,7 +401,7 @@ class AzloopTest(FigureCase):
         for damping in (0.3, 0.6, 1.2):
             with self.subTest(damping=damping):
                 step_margin, crossing = standard_margin(damping)
-                figures = self.figures("azloop", self.azloop_files(step=step_text(damping, natural)))
+                figures = self.figures("azloop", self.azloop_files(step=step_files(damping, natural)))
                 self.assertAlmostEqual(figures["step_damping"], damping, delta=0.005)
                 self.assertAlmostEqual(figures["phase_margin_tran_deg"], step_margin, delta=0.2)
                 self.assertAlmostEqual(figures["unity_gain_tran_hz"], natural * crossing / (2 * math.pi),
@@ -447,23 +453,26 @@ class AzloopTest(FigureCase):
     def test_bad_steps(self):
         damping, natural = two_pole_closed_loop()
         files = self.azloop_files()
-        self.fails("azloop", {name: files[name] for name in ("run.log", "loop.txt")}, "step.txt")
+        for name in ("step.txt", "step_reference.txt"):
+            self.fails("azloop", {key: text for key, text in files.items() if key != name}, name)
         self.fails("azloop", {**files, "run.log": files["run.log"].replace("step_start", "step_x")},
                    "step_start")
-        self.fails("azloop", {**files, "step.txt": step_text(damping, natural, gain=0.01)},
+        short = "\n".join(files["step_reference.txt"].splitlines()[:-10]) + "\n"
+        self.fails("azloop", {**files, "step_reference.txt": short}, "does not span")
+        self.fails("azloop", {**files, **step_files(damping, natural, gain=0.01)},
                    "hold moved 0.02 mV for a 2 mV step")
-        self.fails("azloop", {**files, "step.txt": step_text(damping, natural, gain=-1)}, "hold moved -2 mV")
-        ringing = step_text(0.02, natural, stop=STEP_START + 30 / natural)
-        self.fails("azloop", {**files, "step.txt": ringing}, "has not settled")
-        drifting = step_text(damping, natural, drift=40.0)
-        self.fails("azloop", {**files, "step.txt": drifting}, "has not settled")
-        lines = self.step.splitlines()
+        self.fails("azloop", {**files, **step_files(damping, natural, gain=-1)}, "hold moved -2 mV")
+        ringing = step_files(0.02, natural, stop=STEP_START + 30 / natural)
+        self.fails("azloop", {**files, **ringing}, "has not settled")
+        drifting = step_files(damping, natural, drift=40.0)
+        self.fails("azloop", {**files, **drifting}, "has not settled")
+        lines = files["step.txt"].splitlines()
         jump = [lines[0]]
         times = [float(line.split()[0]) for line in lines[1:]]
         begin = STEP_START + 2 * (times[1] - times[0])
         for time in times:
             rise = 0.6 + 0.4 * (1 - math.exp(-(time - begin) * natural)) if time > begin else 0
-            jump.append(f" {time:.12e} {HOLD_BASE + STEP_SIZE * rise:.12e}")
+            jump.append(f" {time:.12e} {background(time) + STEP_SIZE * rise:.12e}")
         self.fails("azloop", {**files, "step.txt": "\n".join(jump) + "\n"}, "fits no two-pole closed loop")
 
 
