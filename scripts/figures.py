@@ -235,32 +235,50 @@ def levels_figures(folder):
 def wakeup_figures(folder):
     log = RunLog(folder)
     supplies = Supplies(log)
-    level = log.value("level_1")
+    levels = log.series("level_")
     digital = Digital(folder, supplies.threshold)
     path = digital.table.path
 
-    pd_falls = digital.edges("pd", rising=False)
-    if not pd_falls:
-        raise FigureError(f"{path}: pd never falls")
-    wake = pd_falls[-1]
-    ready_rises = [time for time in digital.edges("ready", rising=True) if time > wake]
-    if not ready_rises:
-        raise FigureError(f"{path}: ready never rises after pd falls at {wake:.6g} s")
-    ready = ready_rises[0]
+    wakes = digital.edges("pd", rising=False)
+    sleeps = digital.edges("pd", rising=True)
+    if len(wakes) != len(levels):
+        raise FigureError(f"{path}: pd falls {len(wakes)} times for {len(levels)} levels in {log.path}")
+    ready_rises = digital.edges("ready", rising=True)
+    valid_rises = rising_valid(digital)
 
-    conversions = [time for time in rising_valid(digital) if time > ready]
-    if len(conversions) < 2:
-        raise FigureError(
-            f"{path}: {len(conversions)} rising edges of valid after ready, at least 2 needed")
-    first_code = digital.code_after(conversions[0])
-    last_code = digital.code_after(conversions[-1])
+    figures, readies, shifts, errors, awake = [], [], [], [], []
+    for index, (wake, level) in enumerate(zip(wakes, levels), 1):
+        sleep = next((time for time in sleeps if time > wake), math.inf)
+        ready = next((time for time in ready_rises if wake < time < sleep), None)
+        if ready is None:
+            raise FigureError(f"{path}: ready never rises after pd falls at {wake:.6g} s")
+        awake.append((ready, sleep))
 
-    return [
-        ("ready_us", (ready - wake) * 1e6),
-        ("first_code", first_code),
-        ("last_code", last_code),
-        ("code_shift_lsb", abs(first_code - last_code)),
-        ("settled_error_lsb", last_code - supplies.ideal_code(level)),
+        conversions = [time for time in valid_rises if ready < time < sleep]
+        if len(conversions) < 2:
+            raise FigureError(f"{path}: {len(conversions)} rising edges of valid after ready rises at "
+                              f"{ready:.6g} s, at least 2 needed")
+        first_code = digital.code_after(conversions[0])
+        last_code = digital.code_after(conversions[-1])
+        readies.append((ready - wake) * 1e6)
+        shifts.append(abs(first_code - last_code))
+        errors.append(last_code - supplies.ideal_code(level))
+        figures += [
+            (f"ready_us_{index}", readies[-1]),
+            (f"first_code_{index}", first_code),
+            (f"last_code_{index}", last_code),
+            (f"settled_error_lsb_{index}", errors[-1]),
+        ]
+
+    # A conversion cut by power-down must give no code.
+    stray = [time for time in valid_rises if not any(ready < time < sleep for ready, sleep in awake)]
+    if stray:
+        raise FigureError(f"{path}: valid rises at {stray[0]:.6g} s, in power-down or before ready")
+
+    return figures + [
+        ("ready_us", max(readies)),
+        ("code_shift_lsb", max(shifts)),
+        ("settled_abs_error_lsb", max(abs(error) for error in errors)),
     ]
 
 

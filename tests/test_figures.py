@@ -179,38 +179,69 @@ class LevelsTest(FigureCase):
 
 # WAKEUP
 
-def wakeup_files(codes, ready_rise=3.56e-6, level_code=102):
-    pd = [(0.0, 1), (0.2e-6, 0), (0.5e-6, 1), (1.0e-6, 0), (6.0e-6, 1)]
-    ready = [(0.4e-6, 1), (0.5e-6, 0), (ready_rise, 1), (6.0e-6, 0)]
-    valid, code_changes = [(0.45e-6, 1), (0.45e-6 + HOLD_S, 0)], [(0.45e-6, 50), (0.45e-6 + HOLD_S, 205)]
-    for index, code in enumerate(codes):
-        rise = 4.0e-6 + index * 0.4e-6
+WAKE_1, SLEEP, WAKE_2, WAKE_STOP = 0.2e-6, 3.6e-6, 3.9e-6, 7.5e-6
+
+
+def wakeup_files(codes, ready_us=(2.56, 2.56), ideals=(102.25, 250.5), stray=None):
+    ready_1 = WAKE_1 + ready_us[0] * 1e-6
+    ready_2 = WAKE_2 + (ready_us[1] or 2.56) * 1e-6
+    pd = [(0.0, 1), (WAKE_1, 0), (SLEEP, 1), (WAKE_2, 0)]
+    ready = [(ready_1, 1), (SLEEP, 0)] + ([(ready_2, 1)] if ready_us[1] else [])
+    rises = [ready_1 + 0.2e-6 * index for index in range(1, len(codes[0]) + 1)]
+    rises += [ready_2 + 0.2e-6 * index for index in range(1, len(codes[1]) + 1)]
+    if stray is not None:
+        rises.append(stray)
+    valid, code_changes = [], []
+    for rise, code in zip(sorted(rises), [*codes[0], *codes[1], 77]):
         valid += [(rise, 1), (rise + HOLD_S, 0)]
         code_changes += [(rise, code), (rise + HOLD_S, 255 - code)]
     signals = {"pd": pd, "v(ready)": ready, "valid": valid, **code_signals(code_changes)}
-    values = {"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY, "level_1": level_for(level_code - 0.25)}
-    return {"run.log": log_text(values), "digital.txt": digital_text(signals, 6.5e-6)}
+    values = {"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY}
+    values.update({f"level_{index}": level_for(ideal) for index, ideal in enumerate(ideals, 1)})
+    return {"run.log": log_text(values), "digital.txt": digital_text(signals, WAKE_STOP)}
 
 
 class WakeupTest(FigureCase):
-    def test_known_wakeup_both_orders(self):
-        for codes, shift in (([100, 103, 102], 2), ([105, 101, 102], 3)):
+    def test_known_wakeups_both_orders(self):
+        cases = (
+            (([100, 103, 102], [249, 251]), (2.56, 2.4), 2, 0.5),
+            (([105, 101, 102], [252, 254]), (2.4, 2.56), 3, 3.5),
+        )
+        for codes, ready_us, shift, worst in cases:
             with self.subTest(codes=codes):
-                figures = self.figures("wakeup", wakeup_files(codes))
+                figures = self.figures("wakeup", wakeup_files(codes, ready_us))
                 self.assertFigures(figures, {
-                    "ready_us": 2.56, "first_code": codes[0], "last_code": 102,
-                    "code_shift_lsb": shift, "settled_error_lsb": 0.25})
+                    "ready_us_1": ready_us[0], "ready_us_2": ready_us[1], "ready_us": 2.56,
+                    "first_code_1": codes[0][0], "last_code_1": 102,
+                    "first_code_2": codes[1][0], "last_code_2": codes[1][-1],
+                    "code_shift_lsb": shift,
+                    "settled_error_lsb_1": -0.25, "settled_error_lsb_2": codes[1][-1] - 250.5,
+                    "settled_abs_error_lsb": worst})
+
+    def test_worst_error_sign(self):
+        figures = self.figures("wakeup", wakeup_files(([98, 98], [250, 251]), ideals=(102.25, 250)))
+        self.assertFigures(figures, {"settled_error_lsb_1": -4.25, "settled_error_lsb_2": 1,
+                                     "settled_abs_error_lsb": 4.25})
 
     def test_too_few_conversions(self):
-        self.fails("wakeup", wakeup_files([100]), "at least 2 needed")
+        self.fails("wakeup", wakeup_files(([100, 102], [250])), "at least 2 needed")
 
     def test_ready_never_rises(self):
-        self.fails("wakeup", wakeup_files([100, 102], ready_rise=7e-6), "ready never rises")
+        self.fails("wakeup", wakeup_files(([100, 102], [250, 250]), ready_us=(2.56, None)),
+                   "ready never rises after pd falls at 3.9001e-06 s")
 
-    def test_missing_level(self):
-        files = wakeup_files([100, 102])
+    def test_code_from_an_interrupted_conversion(self):
+        for stray in (3.75e-6, 4.1e-6):
+            with self.subTest(stray=stray):
+                self.fails("wakeup", wakeup_files(([100, 102], [250, 250]), stray=stray),
+                           "in power-down or before ready")
+
+    def test_level_count(self):
+        files = wakeup_files(([100, 102], [250, 250]), ideals=(102.25,))
+        self.fails("wakeup", files, "pd falls 2 times for 1 levels")
+        files = wakeup_files(([100, 102], [250, 250]))
         files["run.log"] = files["run.log"].replace("level_1", "level_x")
-        self.fails("wakeup", files, "no value for level_1")
+        self.fails("wakeup", files, "not numbered")
 
 
 # OFFSET
