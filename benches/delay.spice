@@ -23,7 +23,7 @@ save vdd xcmp.o3 xcmp.plate_ramp xcmp.plate_col
 * a decision. At the centre of code 255 the ramp stops 2.9 mV above the column, so the
 * comparator decides on a static overdrive and no longer at the ramp's slope.
 let index = 0
-foreach position 0.001953125 0.25 0.5 0.75 0.990234375
+foreach position 0.001953125 0.251953125 0.501953125 0.751953125 0.990234375
   let index = index + 1
   alterparam position = $position
   reset
