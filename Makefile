@@ -5,8 +5,21 @@ SIGNOFF ?= signoff
 
 IVERILOG_FLAGS := -g2012
 RTL := rtl/sequencer.sv
+CONFIG := signoff/havenslope.toml
+CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: cosim test test-python test-logic demo clean
+.PHONY: help cosim sim signoff test test-python test-logic demo clean
+
+# HELP
+help:
+	@echo 'make demo               two conversions at tt, at the centres of codes 64 and 192 (about 90 s)'
+	@echo 'make demo VIN=0.5       both conversions at VIN volts, from 0 to VDD ($(TT_VDD) V at tt)'
+	@echo 'make sim BENCH=levels   one bench at CORNER (default tt) without mismatch samples'
+	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
+	@echo 'make test               unit tests of the figure scripts, the sequencer testbench and the reset test'
+	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
+	@echo 'make clean              remove the co-simulation, test and demo builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -33,14 +46,38 @@ test-logic: build/logic/sequencer_tb.vvp build/logic/reset_test.vvp
 	@grep -qx 'failures = 0' build/logic/sequencer_tb.log || { echo 'sequencer_tb failed'; exit 1; }
 	@grep -qx 'reset_unknown_outputs = 0' build/logic/reset_test.log || { echo 'reset_test failed'; exit 1; }
 
+# SIGN-OFF
+# Every column bench needs the co-simulation build, so these calls build it first.
+sim: cosim
+	@test -n '$(BENCH)' || { echo 'name a bench: make sim BENCH=levels'; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS)
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
 # DEMO
+TT_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('signoff/havenslope.limits.toml', 'rb'))['corner']; print(next(corner['vdd'] for corner in corners if corner['name'] == 'tt'))")
+DEMO_AT = $(if $(VIN),--at level_1=$(VIN) --at level_2=$(VIN))
+DEMO_LEVELS = $(if $(VIN),$(VIN) V twice,the centres of codes 64 and 192)
+
 demo: cosim
+	@test -z '$(VIN)' || awk -v vin='$(VIN)' -v vdd='$(TT_VDD)' 'BEGIN { \
+		if (vin !~ /^([0-9]+\.?[0-9]*|\.[0-9]+)$$/ || vin + 0 > vdd + 0) { \
+			print "VIN must be a voltage from 0 to " vdd " V (VDD at tt), not " vin; exit 1 } }'
+	@echo 'Converting $(DEMO_LEVELS) at tt: transistors, with the sequencer in Icarus. This takes about a minute and a half.'
 	@mkdir -p build/demo
-	$(SIGNOFF) sim signoff/havenslope.toml convert --corner tt > build/demo/convert.log 2>&1 \
-		|| { cat build/demo/convert.log; exit 1; }
-	@cat build/demo/convert.log
-	@grep -o 'code_[0-9]*=[0-9]*' build/demo/convert.log | tr '=' ' ' | grep . \
-		|| { echo 'no codes printed'; exit 1; }
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 -j 1 --out build/demo/signoff $(DEMO_AT) \
+		> build/demo/convert.log 2>&1 || status=$$?; \
+	grep -q '^row convert_error' build/demo/convert.log || { cat build/demo/convert.log; exit 1; }; \
+	awk -F ' = ' '/^code_/ { split($$1, name, "_"); code[name[2] + 0] = $$2; if (name[2] + 0 > count) count = name[2] + 0 } \
+		/^ideal_code_/ { split($$1, name, "_"); ideal[name[3] + 0] = $$2 } \
+		END { for (number = 1; number <= count; number++) \
+			printf "conversion %d: code %d, ideal %.1f\n", number, code[number], ideal[number] }' \
+		build/demo/signoff/spec/convert/*/post.log; \
+	grep '^row convert_error' build/demo/convert.log \
+		| sed 's/^row convert_error, /verdict (largest code error, at most the 3 LSB common offset plus 1 LSB): /'; \
+	exit $$status
 
 clean:
 	rm -rf build/cosim build/logic build/demo

@@ -1,4 +1,4 @@
-havenslope convert: two back-to-back conversions at 1/4 and 3/4 scale
+havenslope convert: two back-to-back conversions at the centres of codes 64 and 192
 
 .include include/stimulus.spice
 .include include/column.spice

@@ -181,7 +181,8 @@ class Supplies:
         self.threshold = logic_supply / 2
 
     def ideal_code(self, level):
-        return (level - RAIL_MARGIN_V) / self.lsb - 0.5
+        code = (level - RAIL_MARGIN_V) / self.lsb - 0.5
+        return min(max(code, 0.0), CODE_COUNT - 1.0)
 
 
 def rising_valid(digital):
@@ -215,7 +216,8 @@ def convert_figures(folder):
     codes, errors = conversion_errors(folder)
     figures = []
     for index, (code, error) in enumerate(zip(codes, errors), 1):
-        figures += [(f"code_{index}", code), (f"error_lsb_{index}", error)]
+        figures += [(f"code_{index}", code), (f"ideal_code_{index}", code - error),
+                    (f"error_lsb_{index}", error)]
     figures.append(("max_abs_error_lsb", max(abs(error) for error in errors)))
     figures.append(("valid_edges", len(codes)))
     return figures

@@ -125,8 +125,18 @@ class ConvertTest(FigureCase):
                 figures = self.figures("convert", conversion_files(codes, errors))
                 self.assertFigures(figures, {
                     "code_1": codes[0], "code_2": codes[1],
+                    "ideal_code_1": codes[0] - errors[0], "ideal_code_2": codes[1] - errors[1],
                     "error_lsb_1": errors[0], "error_lsb_2": errors[1],
                     "max_abs_error_lsb": 1.5, "valid_edges": 2})
+
+    def test_ideal_code_saturates(self):
+        # 0 V and vdd lie beyond the ramp, so their ideal codes are 0 and 255
+        files = conversion_files([2, 253], [0, 0])
+        files["run.log"] = log_text({"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY,
+                                     "level_1": 0.0, "level_2": SUPPLY})
+        figures = self.figures("convert", files)
+        self.assertFigures(figures, {"ideal_code_1": 0, "ideal_code_2": 255, "error_lsb_1": 2,
+                                     "error_lsb_2": -2, "max_abs_error_lsb": 2})
 
     def test_signoff_dir(self):
         figures = self.figures("convert", conversion_files([128], [0.25]), through_environment=True)
@@ -488,6 +498,9 @@ class AzloopTest(FigureCase):
             self.fails("azloop", {key: text for key, text in files.items() if key != name}, name)
         self.fails("azloop", {**files, "run.log": files["run.log"].replace("step_start", "step_x")},
                    "step_start")
+        self.fails("azloop", {**files, "run.log": files["run.log"] + "step_size = 0\n"}, "step_size is zero")
+        self.fails("azloop", {**files, "run.log": files["run.log"] + "step_start = 1e-3\n"},
+                   "does not span the step")
         short = "\n".join(files["step_reference.txt"].splitlines()[:-10]) + "\n"
         self.fails("azloop", {**files, "step_reference.txt": short}, "does not span")
         self.fails("azloop", {**files, **step_files(damping, natural, gain=0.01)},

@@ -24,6 +24,7 @@ Aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_valid d_
 * The bridges default to 1 ns delays. The logic's delay stands for clock to Q of
 * the flip-flops and the output edges for their slew into the column's buffers.
 .model sequencer_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
+* make cosim builds the vvp file. signoff refuses a deck whose sim_args names a missing file.
 .model sequencer_logic d_cosim delay=200p simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/sequencer.vvp"]
 .model sequencer_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
