@@ -28,13 +28,11 @@ Vramp ramp_src 0 pwl(0 20m {t_ramp} 20m {t_window} {level - window} {t_window_en
 set num_threads=1
 save vdd xcmp.o3 ramp_src vin_src
 
-* Each residual is the ramp source less the column source at the last fall of o3, so leakage
-* into the source impedances counts. The crossing time is printed with the slow window's bounds
-* because a fall outside the window is no crossing (the preset edge, or an offset beyond it).
-
 * AFTER AUTO-ZERO
 * The latch clock is held low, so the slow ramp runs with long time steps. The latch still
-* loads o3.
+* loads o3. Each residual is the ramp source less the column source at the last fall of o3, so
+* leakage into the source impedances counts. A fall outside the slow window, whose bounds are
+* printed, is no crossing (the preset edge, or an offset beyond the window).
 alterparam position = 0
 reset
 tran 10n 21.4u 0 20n
