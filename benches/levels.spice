@@ -9,6 +9,8 @@ havenslope levels: five back-to-back conversions across the range
 
 * CONVERSIONS
 * The levels alternate between the ends of the range to show any memory of the last conversion.
+* The top level is the centre of code 250 and not 255 because at 255 the count saturates, so a late
+* decision would read the same code as a correct one.
 .param wake_edge = 4               $ first clock edge that samples pd low
 .param start_edge = {wake_edge + 130}
 .param start_1 = {(start_edge + 0.5)*tclk}

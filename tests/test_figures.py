@@ -125,8 +125,18 @@ class ConvertTest(FigureCase):
                 figures = self.figures("convert", conversion_files(codes, errors))
                 self.assertFigures(figures, {
                     "code_1": codes[0], "code_2": codes[1],
+                    "ideal_code_1": codes[0] - errors[0], "ideal_code_2": codes[1] - errors[1],
                     "error_lsb_1": errors[0], "error_lsb_2": errors[1],
                     "max_abs_error_lsb": 1.5, "valid_edges": 2})
+
+    def test_ideal_code_saturates(self):
+        # 0 V and vdd lie beyond the ramp, so their ideal codes are 0 and 255
+        files = conversion_files([2, 253], [0, 0])
+        files["run.log"] = log_text({"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY,
+                                     "level_1": 0.0, "level_2": SUPPLY})
+        figures = self.figures("convert", files)
+        self.assertFigures(figures, {"ideal_code_1": 0, "ideal_code_2": 255, "error_lsb_1": 2,
+                                     "error_lsb_2": -2, "max_abs_error_lsb": 2})
 
     def test_signoff_dir(self):
         figures = self.figures("convert", conversion_files([128], [0.25]), through_environment=True)
@@ -179,38 +189,69 @@ class LevelsTest(FigureCase):
 
 # WAKEUP
 
-def wakeup_files(codes, ready_rise=3.56e-6, level_code=102):
-    pd = [(0.0, 1), (0.2e-6, 0), (0.5e-6, 1), (1.0e-6, 0), (6.0e-6, 1)]
-    ready = [(0.4e-6, 1), (0.5e-6, 0), (ready_rise, 1), (6.0e-6, 0)]
-    valid, code_changes = [(0.45e-6, 1), (0.45e-6 + HOLD_S, 0)], [(0.45e-6, 50), (0.45e-6 + HOLD_S, 205)]
-    for index, code in enumerate(codes):
-        rise = 4.0e-6 + index * 0.4e-6
+WAKE_1, SLEEP, WAKE_2, WAKE_STOP = 0.2e-6, 3.6e-6, 3.9e-6, 7.5e-6
+
+
+def wakeup_files(codes, ready_us=(2.56, 2.56), ideals=(102.25, 250.5), stray=None):
+    ready_1 = WAKE_1 + ready_us[0] * 1e-6
+    ready_2 = WAKE_2 + (ready_us[1] or 2.56) * 1e-6
+    pd = [(0.0, 1), (WAKE_1, 0), (SLEEP, 1), (WAKE_2, 0)]
+    ready = [(ready_1, 1), (SLEEP, 0)] + ([(ready_2, 1)] if ready_us[1] else [])
+    rises = [ready_1 + 0.2e-6 * index for index in range(1, len(codes[0]) + 1)]
+    rises += [ready_2 + 0.2e-6 * index for index in range(1, len(codes[1]) + 1)]
+    if stray is not None:
+        rises.append(stray)
+    valid, code_changes = [], []
+    for rise, code in zip(sorted(rises), [*codes[0], *codes[1], 77]):
         valid += [(rise, 1), (rise + HOLD_S, 0)]
         code_changes += [(rise, code), (rise + HOLD_S, 255 - code)]
     signals = {"pd": pd, "v(ready)": ready, "valid": valid, **code_signals(code_changes)}
-    values = {"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY, "level_1": level_for(level_code - 0.25)}
-    return {"run.log": log_text(values), "digital.txt": digital_text(signals, 6.5e-6)}
+    values = {"supply": SUPPLY, "logic_supply": LOGIC_SUPPLY}
+    values.update({f"level_{index}": level_for(ideal) for index, ideal in enumerate(ideals, 1)})
+    return {"run.log": log_text(values), "digital.txt": digital_text(signals, WAKE_STOP)}
 
 
 class WakeupTest(FigureCase):
-    def test_known_wakeup_both_orders(self):
-        for codes, shift in (([100, 103, 102], 2), ([105, 101, 102], 3)):
+    def test_known_wakeups_both_orders(self):
+        cases = (
+            (([100, 103, 102], [249, 251]), (2.56, 2.4), 2, 0.5),
+            (([105, 101, 102], [252, 254]), (2.4, 2.56), 3, 3.5),
+        )
+        for codes, ready_us, shift, worst in cases:
             with self.subTest(codes=codes):
-                figures = self.figures("wakeup", wakeup_files(codes))
+                figures = self.figures("wakeup", wakeup_files(codes, ready_us))
                 self.assertFigures(figures, {
-                    "ready_us": 2.56, "first_code": codes[0], "last_code": 102,
-                    "code_shift_lsb": shift, "settled_error_lsb": 0.25})
+                    "ready_us_1": ready_us[0], "ready_us_2": ready_us[1], "ready_us": 2.56,
+                    "first_code_1": codes[0][0], "last_code_1": 102,
+                    "first_code_2": codes[1][0], "last_code_2": codes[1][-1],
+                    "code_shift_lsb": shift,
+                    "settled_error_lsb_1": -0.25, "settled_error_lsb_2": codes[1][-1] - 250.5,
+                    "settled_abs_error_lsb": worst})
+
+    def test_worst_error_sign(self):
+        figures = self.figures("wakeup", wakeup_files(([98, 98], [250, 251]), ideals=(102.25, 250)))
+        self.assertFigures(figures, {"settled_error_lsb_1": -4.25, "settled_error_lsb_2": 1,
+                                     "settled_abs_error_lsb": 4.25})
 
     def test_too_few_conversions(self):
-        self.fails("wakeup", wakeup_files([100]), "at least 2 needed")
+        self.fails("wakeup", wakeup_files(([100, 102], [250])), "at least 2 needed")
 
     def test_ready_never_rises(self):
-        self.fails("wakeup", wakeup_files([100, 102], ready_rise=7e-6), "ready never rises")
+        self.fails("wakeup", wakeup_files(([100, 102], [250, 250]), ready_us=(2.56, None)),
+                   "ready never rises after pd falls at 3.9001e-06 s")
 
-    def test_missing_level(self):
-        files = wakeup_files([100, 102])
+    def test_code_from_an_interrupted_conversion(self):
+        for stray in (3.75e-6, 4.1e-6):
+            with self.subTest(stray=stray):
+                self.fails("wakeup", wakeup_files(([100, 102], [250, 250]), stray=stray),
+                           "in power-down or before ready")
+
+    def test_level_count(self):
+        files = wakeup_files(([100, 102], [250, 250]), ideals=(102.25,))
+        self.fails("wakeup", files, "pd falls 2 times for 1 levels")
+        files = wakeup_files(([100, 102], [250, 250]))
         files["run.log"] = files["run.log"].replace("level_1", "level_x")
-        self.fails("wakeup", files, "no value for level_1")
+        self.fails("wakeup", files, "not numbered")
 
 
 # OFFSET
@@ -219,12 +260,24 @@ OFFSET_LOG = """\
 cross_low = 5.0e-01
 level_low = 2.0000000000e-02
    CROSS_LOW            =  2.150000e-02 targ= 1.000000e-06 trig= 0.000000e+00
+t_low = 1.1e-05
+window_start_low = 1.375e-06
+window_stop_low = 2.1375e-05
 level_mid = 7.0e-01
 cross_mid = 6.988e-01
+t_mid = 1.3e-05
+window_start_mid = 3.86e-06
+window_stop_mid = 2.386e-05
 level_high = 1.38
 cross_high = 1.3804
+t_high = 1.6e-05
+window_start_high = 6.35e-06
+window_stop_high = 2.635e-05
 raw_level = 7.0e-01
 raw_cross = 7.123e-01
+t_raw = 9.5e-06
+window_start_raw = 3.58e-06
+window_stop_raw = 1.358e-05
 """
 
 
@@ -235,8 +288,23 @@ class OffsetTest(FigureCase):
             "residual_low_mv": 1.5, "residual_mid_mv": -1.2,
             "residual_high_mv": 0.4, "raw_offset_mv": 12.3})
 
+    def test_crossing_outside_window(self):
+        # the preset edge, before the window, and a fall after it
+        for name, time in (("low", "1.9e-07"), ("mid", "2.4e-05"), ("raw", "3.5e-06")):
+            with self.subTest(name=name):
+                log = OFFSET_LOG + f"t_{name} = {time}\n"
+                self.fails("offset", {"run.log": log}, "outside the slow window")
+                self.fails("offset", {"run.log": log}, f"the {name} run found no crossing")
+
+    def test_crossing_on_window_edges(self):
+        log = OFFSET_LOG + "t_high = 6.35e-06\nt_low = 2.1375e-05\n"
+        self.assertFigures(self.figures("offset", {"run.log": log}), {"residual_high_mv": 0.4})
+
     def test_missing_failed_garbled(self):
         self.fails("offset", {}, "run.log")
+        self.fails("offset", {"run.log": OFFSET_LOG.replace("window_stop_mid", "window_x")},
+                   "window_stop_mid")
+        self.fails("offset", {"run.log": OFFSET_LOG + "t_high = failed\n"}, "t_high failed")
         self.fails("offset", {"run.log": OFFSET_LOG.replace("raw_cross", "raw_x")}, "raw_cross")
         self.fails("offset", {"run.log": OFFSET_LOG + "cross_mid = failed\n"}, "cross_mid failed")
         self.fails("offset", {"run.log": OFFSET_LOG + "level_high = 1.3.8\n"}, "'1.3.8'")
@@ -248,10 +316,20 @@ class OffsetTest(FigureCase):
 GAIN = 1000.0
 POLE_1 = 2 * math.pi * 1e3
 POLE_2 = 2 * math.pi * 1e6
+STEP_START = 2e-6
+STEP_SIZE = 2e-3
+HOLD_BASE = 0.7
+DISTANCES = {"g_col": 1.2, "g_ramp": -0.4, "o1": 3.0, "o2": -2.5}
 
 
 def two_pole(omega):
     return GAIN / ((1 + 1j * omega / POLE_1) * (1 + 1j * omega / POLE_2))
+
+
+def two_pole_closed_loop():
+    # T/(1+T) of the two-pole loop is a second-order section
+    natural = math.sqrt(POLE_1 * POLE_2 * (1 + GAIN))
+    return (POLE_1 + POLE_2) / (2 * natural), natural
 
 
 def impedance_ratio(omega):
@@ -270,9 +348,42 @@ def loop_text(points):
     return "\n".join(lines) + "\n"
 
 
-def azloop_log(overshoot):
-    values = {"overshoot": overshoot}
-    distances = {"g_col": 1.2, "g_ramp": -0.4, "o1": 3.0, "o2": -2.5}
+def background(time):
+    # the auto-zero still settling, which the reference run carries as well
+    return HOLD_BASE + 5e-3 * math.exp(-time / 1e-6)
+
+
+def step_files(damping, natural, gain=1.0, drift=0.0, stop=None):
+    # y'' + 2 zeta wn y' + wn^2 y = wn^2, by RK4 with 20 substeps a row
+    row_step = 0.02 / natural
+    stop = stop or STEP_START + 40 / (damping * natural)
+    substep = row_step / 20
+
+    def slope(position, speed):
+        return speed, natural ** 2 * (1 - position) - 2 * damping * natural * speed
+
+    step, reference = [" time v(hold)"], [" time v(hold)"]
+    time, position, speed = 0.0, 0.0, 0.0
+    while time <= stop:
+        hold = background(time)
+        reference.append(f" {time:.12e} {hold:.12e}")
+        if time >= STEP_START:
+            hold += gain * STEP_SIZE * position + drift * (time - STEP_START)
+        step.append(f" {time:.12e} {hold:.12e}")
+        if time >= STEP_START:
+            for _ in range(20):
+                k1 = slope(position, speed)
+                k2 = slope(position + k1[0] * substep / 2, speed + k1[1] * substep / 2)
+                k3 = slope(position + k2[0] * substep / 2, speed + k2[1] * substep / 2)
+                k4 = slope(position + k3[0] * substep, speed + k3[1] * substep)
+                position += substep * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]) / 6
+                speed += substep * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]) / 6
+        time += row_step
+    return {"step.txt": "\n".join(step) + "\n", "step_reference.txt": "\n".join(reference) + "\n"}
+
+
+def azloop_log(distances=DISTANCES):
+    values = {"step_start": STEP_START, "step_size": STEP_SIZE}
     for node, millivolts in distances.items():
         values[f"settled_{node}"] = 0.8
         values[f"op_{node}"] = 0.8 + millivolts / 1000
@@ -287,12 +398,22 @@ def analytic_margin():
     return crossing / (2 * math.pi), margin
 
 
+def standard_margin(damping):
+    # margin and unity gain, over wn, of wn^2/(s (s + 2 zeta wn))
+    crossing = math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
+    return math.degrees(math.atan(2 * damping / crossing)), crossing
+
+
 class AzloopTest(FigureCase):
     def setUp(self):
         frequencies = [10 ** (1 + index / 40) for index in range(281)]
         self.points = [(frequency, two_pole(2 * math.pi * frequency),
                         impedance_ratio(2 * math.pi * frequency)) for frequency in frequencies]
-        self.zeta_half = math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+        self.step = step_files(*two_pole_closed_loop())
+
+    def azloop_files(self, points=None, step=None, log=None):
+        return {"loop.txt": loop_text(points or self.points), **(step or self.step),
+                "run.log": log or azloop_log()}
 
     def test_two_pole_loop(self):
         # Tv alone would give about 60 degrees here and Ti alone about 100
@@ -300,40 +421,103 @@ class AzloopTest(FigureCase):
         table = loop_text(self.points)
         swapped = table.replace("tv_", "tx_").replace("ti_", "tv_").replace("tx_", "ti_")
         for text in (table, swapped):
-            figures = self.figures("azloop", {"loop.txt": text, "run.log": azloop_log(self.zeta_half)})
+            files = {**self.azloop_files(), "loop.txt": text}
+            figures = self.figures("azloop", files)
             self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=0.2)
             self.assertAlmostEqual(figures["unity_gain_hz"] / unity_hz, 1, delta=0.01)
             self.assertAlmostEqual(figures["dc_gain_db"], 20 * math.log10(abs(two_pole(2 * math.pi * 10))),
                                    places=3)
-            self.assertAlmostEqual(figures["phase_margin_tran_deg"], 51.827, places=2)
+            self.assertAlmostEqual(figures["step_damping"], two_pole_closed_loop()[0], delta=0.005)
+            self.assertAlmostEqual(figures["phase_margin_tran_deg"], margin, delta=0.3)
+            self.assertAlmostEqual(figures["unity_gain_tran_hz"] / unity_hz, 1, delta=0.01)
+            self.assertLess(figures["margin_difference_deg"], 0.3)
             self.assertFigures(figures, {
                 "op_distance_g_col_mv": 1.2, "op_distance_g_ramp_mv": -0.4,
-                "op_distance_o1_mv": 3.0, "op_distance_o2_mv": -2.5})
+                "op_distance_o1_mv": 3.0, "op_distance_o2_mv": -2.5,
+                "op_distance_gates_mv": 1.2, "op_distance_outputs_mv": 3.0})
+
+    def test_step_margin_both_sides_of_ac(self):
+        _, margin = analytic_margin()
+        natural = 2 * math.pi * 2e6
+        for damping in (0.3, 0.6, 1.2):
+            with self.subTest(damping=damping):
+                step_margin, crossing = standard_margin(damping)
+                figures = self.figures("azloop", self.azloop_files(step=step_files(damping, natural)))
+                self.assertAlmostEqual(figures["step_damping"], damping, delta=0.005)
+                self.assertAlmostEqual(figures["phase_margin_tran_deg"], step_margin, delta=0.2)
+                self.assertAlmostEqual(figures["unity_gain_tran_hz"], natural * crossing / (2 * math.pi),
+                                       delta=0.005 * natural)
+                self.assertAlmostEqual(figures["margin_difference_deg"],
+                                       abs(figures["phase_margin_tran_deg"] - figures["phase_margin_deg"]),
+                                       places=3)
+                self.assertGreater(figures["margin_difference_deg"], 5)
+
+    def test_largest_distance_both_orders(self):
+        for distances, gates, outputs in (
+                ({"g_col": -1.5, "g_ramp": 0.3, "o1": 2.0, "o2": -4.0}, 1.5, 4.0),
+                ({"g_col": 0.3, "g_ramp": -1.5, "o1": -4.0, "o2": 2.0}, 1.5, 4.0)):
+            with self.subTest(distances=distances):
+                figures = self.figures("azloop", self.azloop_files(log=azloop_log(distances)))
+                self.assertFigures(figures, {"op_distance_gates_mv": gates, "op_distance_outputs_mv": outputs})
 
     def test_first_crossing_both_orders(self):
         for phases, margin in (((-120, -150), 60), ((-150, -120), 30)):
             with self.subTest(phases=phases):
                 points = [(frequency, cmath.rect(magnitude, math.radians(phase)), 0.5)
                           for frequency, magnitude, phase in (
-                              (1e2, 2, phases[0]), (1e3, 0.5, phases[0]),
+                              (1e1, 4, -10), (1e2, 2, phases[0]), (1e3, 0.5, phases[0]),
                               (1e4, 2, phases[1]), (1e5, 0.5, phases[1]))]
-                figures = self.figures("azloop", {"loop.txt": loop_text(points),
-                                                  "run.log": azloop_log(0.0)})
-                self.assertFigures(figures, {"phase_margin_deg": margin, "dc_gain_db": 6.0206,
-                                             "phase_margin_tran_deg": 90})
+                figures = self.figures("azloop", self.azloop_files(points=points))
+                self.assertFigures(figures, {"phase_margin_deg": margin, "dc_gain_db": 12.0412})
                 self.assertAlmostEqual(figures["unity_gain_hz"], 10 ** 2.5, delta=0.5)
 
+    def test_positive_feedback_fails(self):
+        inverted = [(frequency, -ratio, impedances) for frequency, ratio, impedances in self.points]
+        self.fails("azloop", self.azloop_files(points=inverted), "not negative feedback")
+
+    def test_margin_outside_range_fails(self):
+        points = [(frequency, cmath.rect(magnitude, math.radians(phase)), 0.5)
+                  for frequency, magnitude, phase in ((1e1, 4, -10), (1e2, 2, -120), (1e3, 0.5, -260))]
+        self.fails("azloop", self.azloop_files(points=points), "outside (0, 180]")
+
     def test_bad_loops(self):
-        log = azloop_log(0.05)
         below = [(frequency, ratio / 2000, impedances) for frequency, ratio, impedances in self.points]
-        self.fails("azloop", {"loop.txt": loop_text(below), "run.log": log}, "starts at or below 1")
+        self.fails("azloop", self.azloop_files(points=below), "starts at or below 1")
         above = [(frequency, ratio * 1e6, impedances) for frequency, ratio, impedances in self.points]
-        self.fails("azloop", {"loop.txt": loop_text(above), "run.log": log}, "never falls through 1")
-        self.fails("azloop", {"run.log": log}, "loop.txt")
-        self.fails("azloop", {"loop.txt": loop_text(self.points),
-                              "run.log": log.replace("op_o2", "op_x")}, "op_o2")
-        self.fails("azloop", {"loop.txt": loop_text(self.points).replace("ti_im", "ti_q"),
-                              "run.log": log}, "no column ti_im")
+        self.fails("azloop", self.azloop_files(points=above), "never falls through 1")
+        files = self.azloop_files()
+        self.fails("azloop", {name: files[name] for name in ("run.log", "step.txt")}, "loop.txt")
+        self.fails("azloop", {**files, "run.log": files["run.log"].replace("op_o2", "op_x")}, "op_o2")
+        self.fails("azloop", {**files, "loop.txt": files["loop.txt"].replace("ti_im", "ti_q")},
+                   "no column ti_im")
+
+    def test_bad_steps(self):
+        damping, natural = two_pole_closed_loop()
+        files = self.azloop_files()
+        for name in ("step.txt", "step_reference.txt"):
+            self.fails("azloop", {key: text for key, text in files.items() if key != name}, name)
+        self.fails("azloop", {**files, "run.log": files["run.log"].replace("step_start", "step_x")},
+                   "step_start")
+        self.fails("azloop", {**files, "run.log": files["run.log"] + "step_size = 0\n"}, "step_size is zero")
+        self.fails("azloop", {**files, "run.log": files["run.log"] + "step_start = 1e-3\n"},
+                   "does not span the step")
+        short = "\n".join(files["step_reference.txt"].splitlines()[:-10]) + "\n"
+        self.fails("azloop", {**files, "step_reference.txt": short}, "does not span")
+        self.fails("azloop", {**files, **step_files(damping, natural, gain=0.01)},
+                   "hold moved 0.02 mV for a 2 mV step")
+        self.fails("azloop", {**files, **step_files(damping, natural, gain=-1)}, "hold moved -2 mV")
+        ringing = step_files(0.02, natural, stop=STEP_START + 30 / natural)
+        self.fails("azloop", {**files, **ringing}, "has not settled")
+        drifting = step_files(damping, natural, drift=40.0)
+        self.fails("azloop", {**files, **drifting}, "has not settled")
+        lines = files["step.txt"].splitlines()
+        jump = [lines[0]]
+        times = [float(line.split()[0]) for line in lines[1:]]
+        begin = STEP_START + 2 * (times[1] - times[0])
+        for time in times:
+            rise = 0.6 + 0.4 * (1 - math.exp(-(time - begin) * natural)) if time > begin else 0
+            jump.append(f" {time:.12e} {background(time) + STEP_SIZE * rise:.12e}")
+        self.fails("azloop", {**files, "step.txt": "\n".join(jump) + "\n"}, "fits no two-pole closed loop")
 
 
 # DELAY, POWER AND POWER-DOWN
@@ -367,6 +551,14 @@ class PowerTest(FigureCase):
                    "not a finite number")
 
 
+def powerdown_log(clamps, currents_ua=None, window_s=1e-6):
+    if currents_ua is None:
+        currents_ua = [0.21 + 0.5 * math.exp(-index / 2) for index in range(20)]
+    values = {"window_s": window_s, "supply": 1.6, **clamps}
+    values.update({f"current_{index}": -1e-6 * current for index, current in enumerate(currents_ua, 1)})
+    return log_text(values)
+
+
 class PowerdownTest(FigureCase):
     def test_worst_clamp_both_orders(self):
         cases = (
@@ -377,16 +569,53 @@ class PowerdownTest(FigureCase):
         )
         for clamps, worst_mv, worst in cases:
             with self.subTest(clamps=clamps):
-                log = log_text({"analog_average_a": -2.1e-7, "supply": 1.6, **clamps})
-                result, figures = run_figures("powerdown", {"run.log": log})
+                result, figures = run_figures("powerdown", {"run.log": powerdown_log(clamps)})
                 self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertFigures(figures, {"analog_current_ua": 0.21, "clamp_error_mv": worst_mv})
+                self.assertAlmostEqual(figures["clamp_error_mv"], worst_mv, places=4)
                 self.assertIn(worst, result.stderr)
 
+    def test_settled_current(self):
+        # 0.5 uA decaying with a 2 us time constant onto 0.21 uA enters the 10% band after 7 windows
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001})})
+        self.assertAlmostEqual(figures["analog_current_ua"], 0.21 + 0.5 * math.exp(-19 / 2), places=6)
+        self.assertAlmostEqual(figures["settle_us"], 7, places=6)
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=2e-6)})
+        self.assertAlmostEqual(figures["settle_us"], 14, places=6)
+
+    def test_rising_and_flat_current(self):
+        rising = [0.3 - 0.2 * math.exp(-index / 2) for index in range(20)]
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, rising)})
+        self.assertAlmostEqual(figures["analog_current_ua"], rising[-1], places=6)
+        self.assertAlmostEqual(figures["settle_us"], 4, places=6)
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2] * 4)})
+        self.assertFigures(figures, {"analog_current_ua": 0.2, "settle_us": 0})
+
+    def test_floor_of_band(self):
+        # a 1.5 nA step is outside the 1 nA floor, a 0.5 nA one inside it
+        tiny = [0.0021] * 5 + [0.0006] * 15
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        self.assertFigures(figures, {"analog_current_ua": 0.0006, "settle_us": 5}, places=7)
+        tiny = [0.0011] * 5 + [0.0006] * 15
+        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        self.assertFigures(figures, {"settle_us": 0}, places=7)
+
+    def test_moving_current_fails(self):
+        falling = [0.1 + 0.5 * math.exp(-index / 8) for index in range(20)]
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, falling)}, "still moving")
+        step = [0.2] * 10 + [0.4] * 9
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, step)}, "still moving")
+
     def test_bad_powerdown(self):
-        self.fails("powerdown", {"run.log": "analog_average_a = -2.1e-7\nsupply = 1.6\n"}, "no high_NODE")
-        self.fails("powerdown", {"run.log": "analog_average_a = -2.1e-7\nsupply = 1.6\nlow_o2 = 0.0x1\n"},
-                   "low_o2")
+        self.fails("powerdown", {"run.log": powerdown_log({})}, "no high_NODE")
+        self.fails("powerdown", {"run.log": powerdown_log({}) + "low_o2 = 0.0x1\n"}, "low_o2")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}) + "current_7 = failed\n"},
+                   "current_7 failed")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2])}, "at least 2")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("current_3", "current_x")},
+                   "not numbered")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=0)}, "not positive")
+        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("window_s", "window")},
+                   "no value for window_s")
 
 
 class CommandLineTest(unittest.TestCase):
