@@ -9,7 +9,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim sim signoff test test-python test-logic demo clean
+.PHONY: help cosim sim signoff crossings offset-samples test test-python test-logic demo clean
 
 # HELP
 help:
@@ -17,6 +17,8 @@ help:
 	@echo 'make demo VIN=0.5       both conversions at VIN volts, from 0 to VDD ($(TT_VDD) V at tt)'
 	@echo 'make sim BENCH=levels   one bench at CORNER (default tt) without mismatch samples'
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
+	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 25 min on 3 cores)'
+	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 30 min on 3 cores)'
 	@echo 'make test               unit tests of the figure scripts, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make clean              remove the co-simulation, test and demo builds'
@@ -54,6 +56,21 @@ sim: cosim
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# OUTSIDE CI
+# Each bench gets its own run folder, so the results of one do not empty another's.
+CROSSINGS := ss_cold_lowrc,ff_hot_low_lowrc,fast_hot_dvdd_low,slow_cold_dvdd_low
+CROSSING_BENCHES := levels azloop delay offset wakeup powerdown
+
+crossings: cosim
+	@for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim signoff/extra/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+			--out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || status=1; \
+		grep '^row' build/crossings.$$bench.log; \
+	done; exit $${status:-0}
+
+offset-samples: cosim
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt,fast_hot --samples 30 -j $(JOBS) --out build/offset-samples
 
 # DEMO
 TT_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('signoff/havenslope.limits.toml', 'rb'))['corner']; print(next(corner['vdd'] for corner in corners if corner['name'] == 'tt'))")

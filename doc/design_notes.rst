@@ -126,3 +126,120 @@ them inert in that fallback, so both gates rested at vpre. The bench now sets th
 point. In the azloop run at the three corners (``signoff sim``, 2026-12-25) every operating point then converged
 directly, within 0.013 mV of the transient at the gates and o1 and 0.9 mV at o2. The margin at slow_cold read
 73.0 degrees, the same as before the fix, so that earlier figure had not been misled far.
+
+Switch leakage at 85 C and 1.4 V
+--------------------------------
+
+At the review, levels at ff, 85 C, 1.4 V read code 255 as 254, and at fs, 85 C, 1.4 V as 249. During the ramp the
+plate auto-zero pfets (pfet_01v8_lvt 16/0.35) sat at Vgs of about 0 with the plate near vdd and vaz at 0.72 V, and
+the preset pfets (lvt 0.55/0.35) held the gates against vpre with Vgs of a few hundred millivolts at most. An
+operating-point deck of the single devices (run at each corner while sizing, not kept) gave, with dvdd at 1.35 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, bias
+     - ff, 85 C
+     - fs, 85 C
+     - ss, 0 C
+   * - plate pfet_01v8_lvt 16/0.35 off, 1.38 V to 0.72 V
+     - 2.0 uA
+     - 4.3 uA
+     - 77 pA
+   * - plate pfet_01v8 16/0.35 off, same bias
+     - 1.5 pA
+     - 1.2 pA
+     - 0.02 pA
+   * - plate nfet_01v8_lvt 8/0.15 off, 0.72 V to 20 mV
+     - 1.5 nA
+     - 86 pA
+     - 1 pA
+   * - preset lvt 0.55/0.35 off, gate node 0.15 V above vpre
+     - 0.50 nA
+     - 2.6 nA
+     - 0.4 pA
+   * - preset lvt 1/2 off, gate node 0.2 V above vpre
+     - 8 pA
+     - 33 pA
+     - 0.4 pA
+   * - plate nfet_01v8_lvt 8/0.15 on, passing 0.72 V
+     - 2.5 kOhm
+     - 14 kOhm
+     - 60 kOhm
+   * - preset lvt 1/2 on, passing 1.0 V
+     - 61 kOhm
+     - 60 kOhm
+     - 96 kOhm
+
+Fix: the plate auto-zero nfets carry vaz alone and are 16/0.15 (half the on-resistance of 8/0.15). Their pfets are
+pfet_01v8 1/0.5, which cannot pass vaz at ss and 0 C but hold the plates at vdd in power-down. The preset pfets are
+lvt 1/2. A regular pfet does not serve as the preset, because at ss and 0 C pfet_01v8 0.55/0.35 passing 1.0 V showed
+0.5 MOhm.
+
+In a scratch copy of the convert bench at slow_cold with dvdd at 1.35 V (code 250, then code 0), the plates were within
+3 uV of vaz at the end of auto-zero. At the end of the second conversion's preset both gates sat 10.3 and 10.8 mV below
+vpre, because the plates' return to vaz had just kicked vpre up by 11 mV, while the gates differed by 0.5 mV. The
+auto-zero removes that difference, and the common part moves the headroom by a few millivolts. The same run at ss, 0 C
+with low passives gave 1.6 mV. Levels at both hot crossings then read every level exact or one code high, like tt
+(crossing table below).
+
+Pair and tail headroom at sf, 0 C, 1.4 V
+----------------------------------------
+
+At the review, sf, 0 C, 1.4 V put the gates near 1.15 V at the top crossing, the tail at 0.56 V and the mirror diode at
+0.63 V, so M1 and M2 had Vds - Vdsat of -4 to -10 mV, and codes 240 to 250 read 3 LSB high. The window for the gates is
+vdd - Vsg(mirror) - Vdsat(tail) - Vdsat(pair), about 0.43 V there, against a swing of k(VDD - 40 mV), 0.34 V. The
+mirror (32/2 at 8 uA, 0.5 uA per square) took 0.77 V of Vsg, and the tail (8/2 at 16 uA) 0.13 V of Vdsat.
+
+M2's drain is o1, which the loop parks at inverter 1's trip point and returns there at each crossing, so a lower mirror
+Vsg helps M2 only if that trip point moves with the mirror diode. Each attempt below was a nominal run of a scratch
+comparator deck at all nine corners of the first crossing table (three levels plus the centre of code 250, residual
+taken against the sources, Vds - Vdsat of M1, M2 and the tail at the crossing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - least margin at the top (M1 or M2)
+     - least tail margin at 20 mV
+     - residuals, delay
+   * - first cut
+     - -14 mV (sf, 0 C)
+     - 86 mV
+     - hot corners misread by leakage
+   * - mirror 64/1, tail 32/2 from a 16/2 diode, inverter 1 switch 4/1
+     - 117 mV
+     - 107 mV
+     - o1 88 to 210 mV below d1, residual 0.8 to 3.3 mV
+   * - mirror 32/1, inverter 1 switch 8/1 at 2 uA (the mirror's density)
+     - 70 mV
+     - 109 mV
+     - o1 within 12 mV of d1, residual up to 2.8 mV, delay 47 to 85 ns
+   * - hold nodes preset from a replica of inverter 2
+     - 70 mV
+     - 109 mV
+     - residual within 1 mV, delay 27 to 42 ns with inverter 1 at 12/1, 3 uA (chosen)
+
+The residual of the third attempt came from o2. The loop parks o2 at the hold preset level plus the correction, and
+inverter 2 trips at its own threshold, which moved with inverter 1's (the same stage) to 0.69 to 1.22 V while vaz stayed
+near 0.75 V. That difference, divided by the gain after it, is both a residual and a delay.
+
+Fix:
+
+- mirror pfet_01v8_lvt 32/1 (0.25 uA per square), tail 32/2 mirrored from a 16/2 bias diode, every nbias mirror scaled
+  with the diode;
+- inverter 1 has a 12/1 switch at 3 uA, the mirror's density and length, so o1 rests within about 10 mV of d1;
+- inverter 2 is its own smaller stage (second_stage, 2/1 at 4 uA) and the hold nodes are preset from vtrip, the output
+  of a replica of it with its input on its output (trip_reference), so o2 rests on inverter 2's own trip point.
+
+The final scratch run gave at least 70 mV at the top (sf, 0 C, M1 at VDD - 20 mV), at least 110 mV for the tail at
+20 mV (ss, 0 C, low passives), and residuals of -0.71 to +0.78 mV at every corner. The plan's budget that inverter 2
+trips within 150 mV of vaz no longer applies, because o2 now starts from vtrip.
+
+Comparator delay after the re-budget
+------------------------------------
+
+With inverter 1 at 8/1 and 2 uA, and inverter 2 the same stage, the delay bench read 47 to 85 ns, which would move the
+common offset by up to 3 LSB. Two changes brought it back inside 10 to 40 ns at most corners. Inverter 2 became a small
+stage of its own, so o2 carries a 2/1 gate instead of an 8/1 one, and inverter 1 runs at 3 uA with a 12/1 switch. At
+4 uA with a 16/1 switch the delay fell by a further 2 ns, but the loop margin at ss, 0 C, low passives fell to 55 degrees.
