@@ -1,12 +1,13 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
 IVERILOG_FLAGS := -g2012
 RTL := rtl/sequencer.sv
 
-.PHONY: cosim test test-python test-logic demo clean
+.PHONY: cosim layout test test-python test-logic demo clean
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -14,6 +15,12 @@ cosim: build/cosim/sequencer.vvp
 build/cosim/sequencer.vvp: benches/cosim/sequencer_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_cosim -o $@ $^
+
+# LAYOUT
+# Always redrawn, so a patched copy never keeps a GDS whose time stamp looks newer.
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) scripts/draw_preamp.py build/gds/preamp.gds
 
 # TESTS
 test: test-python test-logic
@@ -43,4 +50,4 @@ demo: cosim
 		|| { echo 'no codes printed'; exit 1; }
 
 clean:
-	rm -rf build/cosim build/logic build/demo
+	rm -rf build/cosim build/logic build/demo build/gds

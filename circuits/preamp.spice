@@ -57,11 +57,4 @@ XM7 g_ramp preset_n vpre vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 a
 * POWER-DOWN PULL-UP
 XM8 o1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-Cw1 g_col vss 2f
-Cw2 g_ramp vss 2f
-Cw3 o1 vss 3f
-Cw4 d1 vss 3f
-Cw5 tail vss 3f
-
 .ends preamp

@@ -1,0 +1,627 @@
+import sys
+
+import klayout.db as db
+
+# DEVICES
+PAIR_W, PAIR_L, PAIR_FINGERS, PAIR_LVT = 16.0, 1.0, 4, True  # fingers per device, two per half
+TAIL_W, TAIL_L, TAIL_FINGERS, TAIL_LVT = 8.0, 2.0, 2, True
+MIRROR_W, MIRROR_L, MIRROR_FINGERS, MIRROR_LVT = 32.0, 2.0, 4, True
+PRESET_W, PRESET_L, PRESET_FINGERS, PRESET_LVT = 0.55, 0.35, 1, True
+PULLUP_W, PULLUP_L, PULLUP_FINGERS, PULLUP_LVT = 0.42, 0.15, 1, False
+SHUNT_W, SHUNT_L, SHUNT_SEGMENTS = 0.35, 560.0, 16
+
+# CAPACITOR UNITS PER GATE
+C_UNITS, CBIAS_UNITS, COS_UNITS = 4, 9, 1
+CAP_SIDE = 5.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+}
+
+# RULES
+GRID = 0.005
+STRIP = 0.29  # source or drain strip between gates
+CONTACT = 0.17
+CONTACT_PITCH = 0.36
+END_CAP = 0.13  # poly past diff, no head
+HEAD_REACH = 0.485  # poly past diff to the far edge of the head
+HEAD = 0.33
+M1_STUB = 0.26
+BUS = 0.32  # met2 bus, encloses via1 by 0.085
+BUS_PITCH = 0.62
+TRUNK = 0.4  # met3 trunk
+TAP_GAP = 0.4  # diff to tap, implants meet half way
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DPoint(snap(x), snap(y)))))
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+def contact_centres(start, stop, pitch=CONTACT_PITCH, size=CONTACT):
+    count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [first + index * pitch for index in range(count)]
+
+
+# VIA STACKS
+VIA_SIZE = {"via1": 0.15, "via2": 0.2, "via3": 0.2}
+VIA_PAD = {  # lower and upper metal around the via
+    "via1": (("met1", 0.26, 0.32), ("met2", 0.32, 0.32)),
+    "via2": (("met2", 0.32, 0.38), ("met3", 0.5, 0.5)),  # met3 pad for its minimum area
+    "via3": (("met3", 0.5, 0.5), ("met4", 0.34, 0.34)),
+}
+METALS = ["met1", "met2", "met3", "met4"]
+
+
+def via_stack(canvas, x, y, lower, upper):
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        via = f"via{level + 1}"
+        canvas.square(via, x, y, VIA_SIZE[via])
+        for metal, width, height in VIA_PAD[via]:
+            canvas.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def contact_column(canvas, centre, start, stop):
+    """licon, li, mcon and met1 up a diffusion strip; returns the met1's extent."""
+    rows = contact_centres(start, stop)
+    for row in rows:
+        canvas.square("licon", centre, row, CONTACT)
+        canvas.square("mcon", centre, row, CONTACT)
+    low, high = rows[0] - CONTACT / 2, rows[-1] + CONTACT / 2
+    canvas.box("li", centre - CONTACT / 2, low - 0.08, centre + CONTACT / 2, high + 0.08)
+    canvas.box("met1", centre - M1_STUB / 2, low - 0.06, centre + M1_STUB / 2, high + 0.06)
+    return low - 0.06, high + 0.06
+
+
+class Pins:
+    """Where each terminal of a drawn device can be reached on met1."""
+
+    def __init__(self):
+        self.strips = []  # (net, x, bottom, top)
+        self.heads = []  # (net, x, y)
+
+
+def mosfet(canvas, x, y, channel, lvt, width, length, strips, gates, heads, head_shift=0.0):
+    """n-finger MOSFET, gates vertical, lower left corner of the diffusion at (x, y).
+
+    strips lists the net of each source or drain strip from the left, gates the net of each
+    finger, heads whether each gate's contact head is "up" or "down".
+    """
+    fingers = len(gates)
+    assert len(strips) == fingers + 1 and len(heads) == fingers
+    pins = Pins()
+    right = x + (fingers + 1) * STRIP + fingers * length
+    top = y + width
+    canvas.box("diff", x, y, right, top)
+    implant = "nsdm" if channel == "n" else "psdm"
+    canvas.box(implant, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    if lvt:
+        canvas.box("lvtn", x - 0.18, y - 0.31, right + 0.18, top + 0.31)
+    if channel == "p":
+        canvas.box("nwell", x - 0.2, y - 0.2, right + 0.2, top + 0.2)
+
+    # SOURCE AND DRAIN STRIPS
+    for index, net in enumerate(strips):
+        centre = x + index * (STRIP + length) + STRIP / 2
+        low, high = contact_column(canvas, centre, y + 0.06, top - 0.06)
+        pins.strips.append((net, centre, low, high))
+
+    # GATES
+    for index, (net, side) in enumerate(zip(gates, heads)):
+        left = x + STRIP + index * (STRIP + length)
+        centre = left + length / 2
+        sign = 1 if side == "up" else -1
+        edge = top if side == "up" else y
+        head_y = edge + sign * (HEAD_REACH - HEAD / 2)
+        head_x = centre + head_shift
+        canvas.box("poly", left, y - END_CAP, left + length, top + END_CAP)
+        canvas.box("poly", left, edge, left + length, edge + sign * HEAD_REACH)
+        head_width = max(length, HEAD)
+        canvas.box("poly", head_x - head_width / 2, head_y - HEAD / 2, head_x + head_width / 2, head_y + HEAD / 2)
+        if head_shift:
+            canvas.box("poly", centre, head_y - HEAD / 2, head_x, head_y + HEAD / 2)
+        canvas.square("licon", head_x, head_y, CONTACT)
+        canvas.square("mcon", head_x, head_y, CONTACT)
+        canvas.box("li", head_x - CONTACT / 2, head_y - CONTACT / 2 - 0.08, head_x + CONTACT / 2, head_y + CONTACT / 2 + 0.08)
+        canvas.square("npc", head_x, head_y, CONTACT + 0.2)
+        canvas.box("met1", head_x - M1_STUB / 2, head_y - 0.145, head_x + M1_STUB / 2, head_y + 0.145)
+        pins.heads.append((net, head_x, head_y))
+    return pins, right
+
+
+def tap(canvas, x, y, height, well):
+    """Vertical well or substrate tap strip, lower left corner at (x, y)."""
+    right = x + STRIP
+    canvas.box("tap", x, y, right, y + height)
+    implant = "nsdm" if well == "n" else "psdm"
+    canvas.box(implant, x - 0.125, y - 0.125, right + 0.125, y + height + 0.125)
+    centre = x + STRIP / 2
+    low, high = contact_column(canvas, centre, y + 0.12, y + height - 0.12)
+    return centre, low, high
+
+
+class Buses:
+    """Horizontal met2 buses, one per net, that met1 stubs drop onto."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.rows = {}  # net -> [y, left, right]
+
+    def add(self, net, y):
+        self.rows[net] = [y, None, None]
+
+    def reach(self, net, x):
+        row = self.rows[net]
+        row[1] = x if row[1] is None else min(row[1], x)
+        row[2] = x if row[2] is None else max(row[2], x)
+
+    def stub(self, net, x, start):
+        """met1 from a pin at height start to the bus of net, with a via1 on the bus."""
+        y = self.rows[net][0]
+        reach = 0.16 if y > start else -0.16
+        self.canvas.box("met1", x - M1_STUB / 2, start, x + M1_STUB / 2, y + reach)
+        self.canvas.square("via1", x, y, VIA_SIZE["via1"])
+        self.reach(net, x)
+
+    def connect(self, pins, nets=None):
+        for net, x, bottom, top in pins.strips:
+            if net in self.rows and (nets is None or net in nets):
+                y = self.rows[net][0]
+                self.stub(net, x, top if y > top else bottom)
+        for net, x, y in pins.heads:
+            if net in self.rows and (nets is None or net in nets):
+                self.stub(net, x, y)
+
+    def draw(self):
+        for net, (y, left, right) in self.rows.items():
+            if left is None:
+                continue
+            self.canvas.box("met2", left - 0.16, y - BUS / 2, right + 0.16, y + BUS / 2)
+
+    def y(self, net):
+        return self.rows[net][0]
+
+
+# CAPACITOR ARRAY
+CAP_MARGIN = 0.14  # met3 around capm
+CAP_TAB = 0.5  # met3 below capm that carries the via2 and the dummy's via3
+TAB_VIA = 0.26  # below capm, the via2 and via3 in the tab
+CAP_GAP = 1.26  # between bottom plates
+CAP_PITCH_X = CAP_SIDE + 2 * CAP_MARGIN + CAP_GAP
+CAP_PITCH_Y = CAP_SIDE + CAP_MARGIN + CAP_TAB + CAP_GAP
+STRAP = 1.0  # met4 joining the top plates of a column
+LANE = 0.28  # met2 under a column, one per bottom-plate net
+LANE_PITCH = 0.6
+
+
+def centroid_error(cells, centre):
+    if not cells:
+        return 0.0
+    row = sum(cell[0] for cell in cells) / len(cells)
+    column = sum(cell[1] for cell in cells) / len(cells)
+    return abs(row - centre[0]) + abs(column - centre[1])
+
+
+def distance(cell, centre):
+    return (cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2
+
+
+def plan_gate(rows, columns, units):
+    """Columns and dummies of g_col in a rows x columns array; g_ramp is its point image."""
+    import itertools
+
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    best = None
+    for choice in itertools.product((0, 1), repeat=columns // 2):
+        owned = [column if pick == 0 else columns - 1 - column for column, pick in enumerate(choice)]
+        cells = [(row, column) for column in owned for row in range(rows)]
+        extra = len(cells) - units
+        for dummies in itertools.combinations(cells, extra):
+            used = [cell for cell in cells if cell not in dummies]
+            score = (round(centroid_error(used, centre), 6), -sum(distance(cell, centre) for cell in dummies))
+            if best is None or score < best[0]:
+                best = (score, sorted(owned), used, list(dummies))
+    return best
+
+
+def plan_array():
+    """Role and gate of every active unit, and the inner dummies."""
+    import itertools
+
+    units = C_UNITS + CBIAS_UNITS + COS_UNITS
+    candidates = []
+    for columns in (4, 6, 8, 10):
+        for rows in range(2, 9):
+            extra = rows * columns // 2 - units
+            if 0 <= extra <= 2:
+                score, owned, used, dummies = plan_gate(rows, columns, units)
+                candidates.append(((score[0], extra, abs(rows - columns)), rows, columns, owned, used, dummies))
+    _, rows, columns, owned, used, dummies = min(candidates)
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    # Cos nearest the centre, then the C units with the best centroid, then Cbias
+    remaining = sorted(used, key=lambda cell: (distance(cell, centre), cell))
+    offset = remaining[:COS_UNITS]
+    remaining = remaining[COS_UNITS:]
+    signal = min(itertools.combinations(remaining, C_UNITS),
+                 key=lambda cells: (round(centroid_error(cells, centre), 6), sum(distance(c, centre) for c in cells)))
+    roles = {}
+    for cell in used:
+        role = "cos" if cell in offset else "c" if cell in signal else "cbias"
+        roles[cell] = ("g_col", role)
+        image = (rows - 1 - cell[0], columns - 1 - cell[1])
+        roles[image] = ("g_ramp", role)
+    inner = dummies + [(rows - 1 - cell[0], columns - 1 - cell[1]) for cell in dummies]
+    gate_of_column = {}
+    for column in range(columns):
+        gate_of_column[column] = "g_col" if column in owned else "g_ramp"
+    return rows, columns, roles, inner, gate_of_column
+
+
+BOTTOM_NET = {("g_col", "c"): "plate_col", ("g_ramp", "c"): "plate_ramp", ("g_col", "cos"): "hold",
+              ("g_ramp", "cos"): "hold_ref", ("g_col", "cbias"): "vdd", ("g_ramp", "cbias"): "vdd"}
+
+
+def cap_unit(canvas, x, y, dummy):
+    """One 5 x 5 um unit, capm's lower left corner at (x, y).
+
+    A dummy's top plate is tied to its own bottom plate in the tab, so it needs no wire of its
+    own and a gate strap can cross it.
+    """
+    canvas.box("capm", x, y, x + CAP_SIDE, y + CAP_SIDE)
+    canvas.box("met3", x - CAP_MARGIN, y - CAP_TAB, x + CAP_SIDE + CAP_MARGIN, y + CAP_SIDE + CAP_MARGIN)
+    if dummy:
+        pad_right = x + 1.4
+        for vx in contact_centres(x + 0.14, pad_right - 0.14, 0.4, 0.2):
+            for vy in contact_centres(y + 0.14, y + CAP_SIDE - 0.14, 0.4, 0.2):
+                canvas.square("via3", vx, vy, 0.2)
+        tab_via = (x + 0.14 + pad_right - 0.14) / 2
+        canvas.square("via3", tab_via, y - TAB_VIA, 0.2)
+        canvas.box("met4", x + 0.075, y - TAB_VIA - 0.165, pad_right - 0.075, y + CAP_SIDE - 0.075)
+    else:
+        for vx in contact_centres(x + 0.14, x + CAP_SIDE - 0.14, 0.4, 0.2):
+            for vy in contact_centres(y + 0.14, y + CAP_SIDE - 0.14, 0.4, 0.2):
+                canvas.square("via3", vx, vy, 0.2)
+        canvas.box("met4", x + 0.075, y + 0.075, x + CAP_SIDE - 0.075, y + CAP_SIDE - 0.075)
+
+
+def cap_array(canvas, x0, y0, gate_bus_gap):
+    """The units of both gates with a ring of dummies; returns the array's extent and its wires.
+
+    Every top plate of a column belongs to one gate. g_col's straps leave through the top of
+    the array and g_ramp's through the bottom, which keeps the wiring point-symmetric.
+    """
+    rows, columns, roles, inner, gate_of_column = plan_array()
+    lanes = {}  # ring column index -> {net: x}
+    units = []
+    for ring_row in range(rows + 2):
+        for ring_column in range(columns + 2):
+            cell = (ring_row - 1, ring_column - 1)
+            x = x0 + CAP_MARGIN + ring_column * CAP_PITCH_X
+            y = y0 + CAP_TAB + ring_row * CAP_PITCH_Y
+            if cell in roles:
+                net = BOTTOM_NET[roles[cell]]
+                dummy = False
+            else:
+                net = "vss"
+                dummy = True
+            units.append((cell, x, y, net, dummy))
+            lanes.setdefault(ring_column, [])
+            if net not in lanes[ring_column]:
+                lanes[ring_column].append(net)
+
+    width = (columns + 2) * CAP_PITCH_X - CAP_GAP
+    height = (rows + 2) * CAP_PITCH_Y - CAP_GAP
+    lane_x = {}
+    for ring_column, nets in lanes.items():
+        left = x0 + ring_column * CAP_PITCH_X
+        start = left + (CAP_SIDE + 2 * CAP_MARGIN) / 2 - (len(nets) - 1) * LANE_PITCH / 2
+        lane_x[ring_column] = {net: start + index * LANE_PITCH for index, net in enumerate(sorted(nets))}
+
+    # UNITS AND BOTTOM-PLATE VIAS
+    lane_top = {}
+    for cell, x, y, net, dummy in units:
+        cap_unit(canvas, x, y, dummy)
+        ring_column = cell[1] + 1
+        via_x = lane_x[ring_column][net]
+        canvas.square("via2", via_x, y - TAB_VIA, 0.2)
+        key = (ring_column, net)
+        lane_top[key] = max(lane_top.get(key, y0), y - TAB_VIA + 0.185)
+
+    # TOP-PLATE STRAPS
+    straps = {"g_col": [], "g_ramp": []}
+    top_bus = y0 + height + gate_bus_gap
+    bottom_bus = y0 - gate_bus_gap
+    for column in range(columns):
+        gate = gate_of_column[column]
+        centre = x0 + CAP_MARGIN + (column + 1) * CAP_PITCH_X + CAP_SIDE / 2
+        plates = [y for cell, x, y, net, dummy in units if cell[1] == column and cell in roles]
+        if gate == "g_col":
+            low, high = min(plates) + 1.0, top_bus
+        else:
+            low, high = bottom_bus, max(plates) + CAP_SIDE - 1.0
+        canvas.box("met4", centre - STRAP / 2, low, centre + STRAP / 2, high)
+        straps[gate].append(centre)
+    return {"width": width, "height": height, "lanes": lane_x, "lane_top": lane_top,
+            "straps": straps, "top_bus": top_bus, "bottom_bus": bottom_bus, "rows": rows,
+            "columns": columns, "roles": roles}
+
+
+# FINGER PATTERNS
+def halves(source, order, fingers):
+    """Strips and gates of devices split in halves that share source strips, e.g. A B B A."""
+    assert fingers % 2 == 0, "each half needs an even finger count to end on a source strip"
+    strips, gates = [source], []
+    for gate, drain in order:
+        for index in range(fingers // 2):
+            gates.append(gate)
+            strips.append(drain if index % 2 == 0 else source)
+    return strips, gates
+
+
+def alternating(first, second, gate, fingers):
+    strips = [first if index % 2 == 0 else second for index in range(fingers + 1)]
+    return strips, [gate] * fingers
+
+
+def with_dummies(strips, gates, net):
+    return [net] + strips + [net], [net] + gates + [net]
+
+
+def row_width(fingers, length):
+    return (fingers + 1) * STRIP + fingers * length
+
+
+# ASSEMBLY
+def draw(path):
+    canvas = Canvas("preamp")
+    array = cap_array(canvas, 0.0, 0.0, 1.0)
+    centre_y = array["height"] / 2
+    x_mid = array["width"] + 16.0
+
+    # Bus heights, top to bottom. Zone D holds the pair's gate buses, centred on the array so
+    # that both gate trunks have the same length.
+    zone_d = centre_y - 0.31 - 2 * BUS_PITCH
+    heights = {}
+    y = zone_d + 3 * BUS_PITCH
+    buses = {}
+
+    def zone(name, nets, start):
+        group = Buses(canvas)
+        for index, net in enumerate(nets):
+            group.add(net, start - index * BUS_PITCH)
+        buses[name] = group
+        return start - (len(nets) - 1) * BUS_PITCH
+
+    # PAIR
+    pair_strips, pair_gates = halves("tail", [("g_col", "d1"), ("g_ramp", "o1"), ("g_ramp", "o1"), ("g_col", "d1")],
+                                     PAIR_FINGERS)
+    pair_finger_w = PAIR_W / PAIR_FINGERS
+    zone("d", ["o1", "d1", "g_ramp", "g_col"], zone_d + 3 * BUS_PITCH)
+    pair_top = zone_d - 0.84
+    pair_y = pair_top - pair_finger_w
+    pair_width = row_width(len(pair_gates), PAIR_L)
+    pair_x = x_mid - pair_width / 2
+    pins, pair_right = mosfet(canvas, pair_x, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L, pair_strips, pair_gates,
+                              ["up"] * len(pair_gates))
+    buses["d"].connect(pins)
+    pair_pins = [pins]
+    dummy_width = row_width(1, PAIR_L)
+    left_dummy, _ = mosfet(canvas, pair_x - 0.3 - dummy_width, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L,
+                           ["vss", "vss"], ["vss"], ["down"])
+    right_dummy, right_end = mosfet(canvas, pair_right + 0.3, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L,
+                                    ["vss", "vss"], ["vss"], ["down"])
+    canvas.box("nsdm", pair_x - 0.3 - dummy_width - 0.125, pair_y - 0.125, right_end + 0.125, pair_top + 0.125)
+    zone("e", ["vss", "tail"], pair_y - 0.95)
+    buses["e"].connect(pins)
+    buses["e"].connect(left_dummy)
+    buses["e"].connect(right_dummy)
+    pair_taps = []
+    for tap_x in (pair_x - 0.3 - dummy_width - TAP_GAP - STRIP, right_end + TAP_GAP):
+        centre, low, high = tap(canvas, tap_x, pair_y, pair_finger_w, "p")
+        buses["e"].stub("vss", centre, low)
+        pair_taps.append(centre)
+
+    # TAIL
+    tail_strips, tail_gates = with_dummies(*alternating("vss", "tail", "nbias", TAIL_FINGERS), "vss")
+    assert TAIL_FINGERS % 2 == 0, "the tail must end on vss strips for its dummies"
+    tail_finger_w = TAIL_W / TAIL_FINGERS
+    tail_top = buses["e"].y("tail") - 0.9
+    tail_y = tail_top - tail_finger_w
+    tail_width = row_width(len(tail_gates), TAIL_L)
+    tail_x = x_mid - tail_width / 2
+    pins, tail_right = mosfet(canvas, tail_x, tail_y, "n", TAIL_LVT, tail_finger_w, TAIL_L, tail_strips, tail_gates,
+                              ["down"] * len(tail_gates))
+    buses["e"].connect(pins, ["tail"])
+    zone("f", ["vss", "nbias", "preset_n"], tail_y - 0.9)
+    buses["f"].connect(pins)
+    for tap_x in (tail_x - TAP_GAP - STRIP, tail_right + TAP_GAP):
+        centre, low, high = tap(canvas, tap_x, tail_y, tail_finger_w, "p")
+        buses["f"].stub("vss", centre, low)
+
+    # MIRROR AND PULL-UP
+    mirror_strips, mirror_gates = with_dummies(*halves("vdd", [("d1", "d1"), ("d1", "o1"), ("d1", "o1"), ("d1", "d1")],
+                                                       MIRROR_FINGERS), "vdd")
+    mirror_finger_w = MIRROR_W / MIRROR_FINGERS
+    zone("c", ["d1", "o1", "bias_en"], zone_d + 3 * BUS_PITCH + 2.1)
+    mirror_y = buses["c"].y("d1") + 0.78
+    mirror_width = row_width(len(mirror_gates), MIRROR_L)
+    mirror_x = x_mid - mirror_width / 2
+    heads = ["up"] + ["down"] * (len(mirror_gates) - 2) + ["up"]
+    pins, mirror_right = mosfet(canvas, mirror_x, mirror_y, "p", MIRROR_LVT, mirror_finger_w, MIRROR_L, mirror_strips,
+                                mirror_gates, heads)
+    mirror_top = mirror_y + mirror_finger_w
+    buses["c"].connect(pins)
+    zone("b", ["preset_n", "vdd"], mirror_top + 0.9 + BUS_PITCH)
+    buses["b"].connect(pins)
+    well_taps = []
+    for tap_x in (mirror_x - TAP_GAP - STRIP, mirror_right + TAP_GAP):
+        centre, low, high = tap(canvas, tap_x, mirror_y, mirror_finger_w, "n")
+        buses["b"].stub("vdd", centre, high)
+    assert PULLUP_FINGERS == 1, "the pull-up's gate contact is moved aside, which needs a single finger"
+    pullup_x = mirror_right + TAP_GAP + STRIP + 1.2
+    pins, pullup_right = mosfet(canvas, pullup_x, mirror_y, "p", PULLUP_LVT, PULLUP_W, PULLUP_L, ["o1", "vdd"],
+                                ["bias_en"], ["down"], head_shift=0.25 + STRIP + PULLUP_L / 2 + HEAD / 2)
+    buses["c"].connect(pins)
+    buses["b"].connect(pins)
+    canvas.box("nwell", mirror_x - TAP_GAP - STRIP - 0.2, mirror_y - 0.2, pullup_right + 0.8, mirror_top + 0.2)
+
+    # PRESET SWITCHES
+    preset_strips, preset_gates = alternating("g_col", "vpre", "preset_n", PRESET_FINGERS)
+    preset_x = x_mid - row_width(PRESET_FINGERS, PRESET_L) / 2
+    top_preset_y = buses["b"].y("preset_n") + 0.84
+    pins, preset_right = mosfet(canvas, preset_x, top_preset_y, "p", PRESET_LVT, PRESET_W, PRESET_L, preset_strips,
+                                preset_gates, ["down"] * PRESET_FINGERS)
+    buses["b"].connect(pins)
+    zone("a", ["vdd", "vpre", "g_col"], top_preset_y + PRESET_W + 0.84 + 2 * BUS_PITCH)
+    buses["a"].connect(pins)
+    tap_x = preset_x - TAP_GAP - STRIP
+    centre, low, high = tap(canvas, tap_x, top_preset_y, max(PRESET_W, 0.41), "n")
+    buses["a"].stub("vdd", centre, high)
+    canvas.box("nwell", tap_x - 0.2, top_preset_y - 0.2, preset_right + 0.2, top_preset_y + max(PRESET_W, 0.41) + 0.2)
+
+    preset_strips, preset_gates = alternating("vpre", "g_ramp", "preset_n", PRESET_FINGERS)
+    bottom_preset_y = buses["f"].y("preset_n") - 0.84 - PRESET_W
+    pins, preset_right = mosfet(canvas, preset_x, bottom_preset_y, "p", PRESET_LVT, PRESET_W, PRESET_L, preset_strips,
+                                preset_gates, ["up"] * PRESET_FINGERS)
+    buses["f"].connect(pins)
+    zone("g", ["g_ramp", "vpre", "vdd"], bottom_preset_y - 0.84)
+    buses["g"].connect(pins)
+    tap_x = preset_right + TAP_GAP
+    centre, low, high = tap(canvas, tap_x, bottom_preset_y + PRESET_W - max(PRESET_W, 0.41), max(PRESET_W, 0.41), "n")
+    buses["g"].stub("vdd", centre, low)
+    canvas.box("nwell", preset_x - 0.2, bottom_preset_y - 0.2, tap_x + STRIP + 0.2, bottom_preset_y + PRESET_W + 0.2)
+
+    return canvas, array, buses, x_mid, pullup_right
+
+
+def shunt(canvas, x, y):
+    """res_high_po in straight vertical segments joined in li; returns both ends' met1 pads."""
+    segment = SHUNT_L / SHUNT_SEGMENTS
+    head = 2.08
+    pitch = SHUNT_W + 0.21
+    lefts = [x + index * pitch for index in range(SHUNT_SEGMENTS)]
+    body_low, body_high = y + head, y + head + segment
+    right = lefts[-1] + SHUNT_W
+    canvas.box("rpm", x - 0.46, y - 0.2, right + 0.46, body_high + head + 0.2)
+    canvas.box("psdm", x - 0.46, y - 0.2, right + 0.46, body_high + head + 0.2)
+    canvas.box("npc", x - 0.1, y - 0.1, right + 0.1, body_high + head + 0.1)
+    contacts = {"bottom": (y + 0.04, y + 2.04), "top": (body_high + 0.04, body_high + 2.04)}
+    for left in lefts:
+        canvas.box("poly", left, y, left + SHUNT_W, body_high + head)
+        canvas.box("polyres", left, body_low, left + SHUNT_W, body_high)
+        for low, high in contacts.values():
+            canvas.box("licon", left + 0.08, low, left + 0.27, high)
+            canvas.box("li", left, low, left + SHUNT_W, high)
+    for index in range(SHUNT_SEGMENTS - 1):
+        low, high = contacts["top" if index % 2 == 0 else "bottom"]
+        canvas.box("li", lefts[index], low, lefts[index + 1] + SHUNT_W, high)
+    ends = []
+    for left in (lefts[0], lefts[-1]):
+        low, high = contacts["bottom"] if SHUNT_SEGMENTS % 2 == 0 or left == lefts[0] else contacts["top"]
+        for row in contact_centres(low + 0.06, high - 0.06):
+            canvas.square("mcon", left + SHUNT_W / 2, row, CONTACT)
+        canvas.box("met1", left + SHUNT_W / 2 - M1_STUB / 2, low, left + SHUNT_W / 2 + M1_STUB / 2, high)
+        ends.append((left + SHUNT_W / 2, low, high))
+    return ends, right
+
+
+def main(path):
+    canvas, array, buses, x_mid, column_right = draw(path)
+
+    # BOTTOM-PLATE BUSES
+    cap_nets = ["vss", "vdd", "plate_col", "plate_ramp", "hold", "hold_ref"]
+    cap_bus_y = {net: array["bottom_bus"] - 1.0 - index * 0.9 for index, net in enumerate(cap_nets)}
+    cap_bus_x = {}
+    for (ring_column, net), top in array["lane_top"].items():
+        lane = array["lanes"][ring_column][net]
+        y = cap_bus_y[net]
+        canvas.box("met2", lane - LANE / 2, y - 0.16, lane + LANE / 2, top)
+        canvas.square("via1", lane, y, VIA_SIZE["via1"])
+        low, high = cap_bus_x.get(net, (lane, lane))
+        cap_bus_x[net] = (min(low, lane), max(high, lane))
+
+    # TRUNKS
+    channel = column_right + 2.0
+    trunk_nets = ["vdd", "vss", "d1", "o1", "vpre", "preset_n"]
+    trunk_x = {net: channel + 0.9 * (index + 1) for index, net in enumerate(trunk_nets)}
+    trunk_zones = {"vdd": "abg", "vss": "ef", "d1": "cd", "o1": "cd", "vpre": "ag", "preset_n": "bf"}
+    strap_start = {gate: min(xs) for gate, xs in array["straps"].items()}
+    trunk_x["g_col"] = channel
+    trunk_x["g_ramp"] = channel + strap_start["g_ramp"] - strap_start["g_col"]
+    trunk_zones.update({"g_col": "ad", "g_ramp": "dg"})
+    for net in ("vdd", "vss"):
+        low, high = cap_bus_x[net]
+        cap_bus_x[net] = (low, trunk_x[net])
+    for net, (low, high) in cap_bus_x.items():
+        y = cap_bus_y[net]
+        canvas.box("met1", low - 0.3, y - 0.25, high + 0.3, y + 0.25)
+    for net, zones in trunk_zones.items():
+        x = trunk_x[net]
+        heights = [buses[name].y(net) for name in zones]
+        metal = "met4" if net.startswith("g_") else "met3"
+        for name in zones:
+            group = buses[name]
+            group.reach(net, x)
+            via_stack(canvas, x, group.y(net), "met2", metal)
+        if net in cap_bus_y:
+            heights.append(cap_bus_y[net])
+            via_stack(canvas, x, cap_bus_y[net], "met1", "met3")
+        if metal == "met4":
+            bus_y = array["top_bus"] if net == "g_col" else array["bottom_bus"]
+            heights.append(bus_y)
+            canvas.box("met4", strap_start[net] - STRAP / 2, bus_y - 0.5, x + 0.5, bus_y + 0.5)
+            canvas.box("met4", x - 0.5, min(heights) - 0.5, x + 0.5, max(heights) + 0.5)
+        else:
+            canvas.box("met3", x - TRUNK / 2, min(heights) - 0.2, x + TRUNK / 2, max(heights) + 0.2)
+
+    # SHUNT
+    ends, right = shunt(canvas, trunk_x["g_ramp"] + 2.0, buses["g"].y("vdd"))
+    for net, (x, low, high) in zip(("d1", "o1"), ends):
+        buses["c"].stub(net, x, high)
+
+    for group in buses.values():
+        group.draw()
+
+    # LABELS
+    for net in ("vdd", "vss", "vpre", "preset_n", "o1", "d1"):
+        canvas.label("met3", net, trunk_x[net], buses[trunk_zones[net][0]].y(net))
+    for net in ("g_col", "g_ramp"):
+        canvas.label("met4", net, trunk_x[net], buses["d"].y(net))
+    for net in ("plate_col", "plate_ramp", "hold", "hold_ref"):
+        canvas.label("met1", net, cap_bus_x[net][0], cap_bus_y[net])
+    canvas.label("met2", "nbias", x_mid, buses["f"].y("nbias"))
+    canvas.label("met2", "bias_en", buses["c"].rows["bias_en"][1], buses["c"].y("bias_en"))
+    canvas.label("met2", "tail", x_mid, buses["e"].y("tail"))
+    canvas.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
