@@ -35,6 +35,7 @@ M1_STUB = 0.26
 BUS = 0.32  # met2 bus, encloses via1 by 0.085
 BUS_PITCH = 0.62
 TRUNK = 0.4  # met3 trunk
+GATE_TRUNK_PITCH = 1.6  # met4 trunks are 1 um wide
 TAP_GAP = 0.4  # diff to tap, implants meet half way
 
 
@@ -406,11 +407,9 @@ def draw(path):
     centre_y = array["height"] / 2
     x_mid = array["width"] + 16.0
 
-    # Bus heights, top to bottom. Zone D holds the pair's gate buses, centred on the array so
-    # that both gate trunks have the same length.
-    zone_d = centre_y - 0.31 - 2 * BUS_PITCH
-    heights = {}
-    y = zone_d + 3 * BUS_PITCH
+    # Bus heights, top to bottom. The pair's gate buses are centred on the array, so that both
+    # gate trunks have the same length.
+    zone_d = centre_y - 1.5 * BUS_PITCH
     buses = {}
 
     def zone(name, nets, start):
@@ -424,7 +423,7 @@ def draw(path):
     pair_strips, pair_gates = halves("tail", [("g_col", "d1"), ("g_ramp", "o1"), ("g_ramp", "o1"), ("g_col", "d1")],
                                      PAIR_FINGERS)
     pair_finger_w = PAIR_W / PAIR_FINGERS
-    zone("d", ["o1", "d1", "g_ramp", "g_col"], zone_d + 3 * BUS_PITCH)
+    zone("d", ["d1", "g_col", "g_ramp", "o1"], zone_d + 3 * BUS_PITCH)
     pair_top = zone_d - 0.84
     pair_y = pair_top - pair_finger_w
     pair_width = row_width(len(pair_gates), PAIR_L)
@@ -571,11 +570,14 @@ def main(path):
     # TRUNKS
     channel = column_right + 2.0
     trunk_nets = ["vdd", "vss", "d1", "o1", "vpre", "preset_n"]
-    trunk_x = {net: channel + 0.9 * (index + 1) for index, net in enumerate(trunk_nets)}
+    trunk_x = {net: channel + GATE_TRUNK_PITCH + 0.9 * (index + 1) for index, net in enumerate(trunk_nets)}
     trunk_zones = {"vdd": "abg", "vss": "ef", "d1": "cd", "o1": "cd", "vpre": "ag", "preset_n": "bf"}
-    strap_start = {gate: min(xs) for gate, xs in array["straps"].items()}
     trunk_x["g_col"] = channel
-    trunk_x["g_ramp"] = channel + strap_start["g_ramp"] - strap_start["g_col"]
+    trunk_x["g_ramp"] = channel + GATE_TRUNK_PITCH
+
+    # Both gate buses get the same length, so g_ramp's runs on past its first strap.
+    first_strap = min(min(xs) for xs in array["straps"].values())
+    strap_start = {gate: first_strap + trunk_x[gate] - channel for gate in ("g_col", "g_ramp")}
     trunk_zones.update({"g_col": "ad", "g_ramp": "dg"})
     for net in ("vdd", "vss"):
         low, high = cap_bus_x[net]
@@ -603,7 +605,7 @@ def main(path):
             canvas.box("met3", x - TRUNK / 2, min(heights) - 0.2, x + TRUNK / 2, max(heights) + 0.2)
 
     # SHUNT
-    ends, right = shunt(canvas, trunk_x["g_ramp"] + 2.0, buses["g"].y("vdd"))
+    ends, right = shunt(canvas, max(trunk_x.values()) + 2.0, buses["g"].y("vdd"))
     for net, (x, low, high) in zip(("d1", "o1"), ends):
         buses["c"].stub(net, x, high)
 
