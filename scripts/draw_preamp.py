@@ -1,3 +1,4 @@
+import itertools
 import sys
 
 import klayout.db as db
@@ -168,6 +169,21 @@ def tap(canvas, x, y, height, well):
     return centre, low, high
 
 
+def tap_row(canvas, x, y, width, well):
+    """Horizontal tap strip, lower left corner at (x, y)."""
+    canvas.box("tap", x, y, x + width, y + STRIP)
+    implant = "nsdm" if well == "n" else "psdm"
+    canvas.box(implant, x - 0.125, y - 0.125, x + width + 0.125, y + STRIP + 0.125)
+    centre = y + STRIP / 2
+    columns = contact_centres(x + 0.12, x + width - 0.12)
+    for column in columns:
+        canvas.square("licon", column, centre, CONTACT)
+        canvas.square("mcon", column, centre, CONTACT)
+    low, high = columns[0] - CONTACT / 2, columns[-1] + CONTACT / 2
+    canvas.box("li", low - 0.08, centre - CONTACT / 2, high + 0.08, centre + CONTACT / 2)
+    canvas.box("met1", low - 0.06, centre - M1_STUB / 2, high + 0.06, centre + M1_STUB / 2)
+
+
 class Buses:
     """Horizontal met2 buses, one per net, that met1 stubs drop onto."""
 
@@ -236,8 +252,6 @@ def distance(cell, centre):
 
 def plan_gate(rows, columns, units):
     """Columns and dummies of g_col in a rows x columns array; g_ramp is its point image."""
-    import itertools
-
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     best = None
     for choice in itertools.product((0, 1), repeat=columns // 2):
@@ -248,23 +262,21 @@ def plan_gate(rows, columns, units):
             used = [cell for cell in cells if cell not in dummies]
             score = (round(centroid_error(used, centre), 6), -sum(distance(cell, centre) for cell in dummies))
             if best is None or score < best[0]:
-                best = (score, sorted(owned), used, list(dummies))
+                best = (score, sorted(owned), used)
     return best
 
 
 def plan_array():
-    """Role and gate of every active unit, and the inner dummies."""
-    import itertools
-
+    """Gate and role of every active unit, and the gate of every column."""
     units = C_UNITS + CBIAS_UNITS + COS_UNITS
     candidates = []
     for columns in (4, 6, 8, 10):
         for rows in range(2, 9):
             extra = rows * columns // 2 - units
             if 0 <= extra <= 2:
-                score, owned, used, dummies = plan_gate(rows, columns, units)
-                candidates.append(((score[0], extra, abs(rows - columns)), rows, columns, owned, used, dummies))
-    _, rows, columns, owned, used, dummies = min(candidates)
+                score, owned, used = plan_gate(rows, columns, units)
+                candidates.append(((score[0], extra, abs(rows - columns)), rows, columns, owned, used))
+    _, rows, columns, owned, used = min(candidates)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
 
     # Cos nearest the centre, then the C units with the best centroid, then Cbias
@@ -279,11 +291,8 @@ def plan_array():
         roles[cell] = ("g_col", role)
         image = (rows - 1 - cell[0], columns - 1 - cell[1])
         roles[image] = ("g_ramp", role)
-    inner = dummies + [(rows - 1 - cell[0], columns - 1 - cell[1]) for cell in dummies]
-    gate_of_column = {}
-    for column in range(columns):
-        gate_of_column[column] = "g_col" if column in owned else "g_ramp"
-    return rows, columns, roles, inner, gate_of_column
+    gate_of_column = {column: "g_col" if column in owned else "g_ramp" for column in range(columns)}
+    return rows, columns, roles, gate_of_column
 
 
 BOTTOM_NET = {("g_col", "c"): "plate_col", ("g_ramp", "c"): "plate_ramp", ("g_col", "cos"): "hold",
@@ -319,7 +328,7 @@ def cap_array(canvas, x0, y0, gate_bus_gap):
     Every top plate of a column belongs to one gate. g_col's straps leave through the top of
     the array and g_ramp's through the bottom, which keeps the wiring point-symmetric.
     """
-    rows, columns, roles, inner, gate_of_column = plan_array()
+    rows, columns, roles, gate_of_column = plan_array()
     lanes = {}  # ring column index -> {net: x}
     units = []
     for ring_row in range(rows + 2):
@@ -371,14 +380,13 @@ def cap_array(canvas, x0, y0, gate_bus_gap):
         canvas.box("met4", centre - STRAP / 2, low, centre + STRAP / 2, high)
         straps[gate].append(centre)
     return {"width": width, "height": height, "lanes": lane_x, "lane_top": lane_top,
-            "straps": straps, "top_bus": top_bus, "bottom_bus": bottom_bus, "rows": rows,
-            "columns": columns, "roles": roles}
+            "straps": straps, "top_bus": top_bus, "bottom_bus": bottom_bus}
 
 
 # FINGER PATTERNS
 def halves(source, order, fingers):
     """Strips and gates of devices split in halves that share source strips, e.g. A B B A."""
-    assert fingers % 2 == 0, "each half needs an even finger count to end on a source strip"
+    assert fingers % 4 == 0, "each half needs an even finger count to end on a source strip"
     strips, gates = [source], []
     for gate, drain in order:
         for index in range(fingers // 2):
@@ -401,11 +409,16 @@ def row_width(fingers, length):
 
 
 # ASSEMBLY
-def draw(path):
+def draw():
     canvas = Canvas("preamp")
     array = cap_array(canvas, 0.0, 0.0, 1.0)
     centre_y = array["height"] / 2
-    x_mid = array["width"] + 16.0
+    half_widths = [
+        row_width(2 * MIRROR_FINGERS + 2, MIRROR_L) / 2 + TAP_GAP + STRIP,
+        row_width(2 * PAIR_FINGERS, PAIR_L) / 2 + 0.3 + row_width(1, PAIR_L) + TAP_GAP + STRIP,
+        row_width(TAIL_FINGERS + 2, TAIL_L) / 2 + TAP_GAP + STRIP,
+    ]
+    x_mid = array["width"] + max(half_widths) + 3.5
 
     # Bus heights, top to bottom. The pair's gate buses are centred on the array, so that both
     # gate trunks have the same length.
@@ -417,7 +430,6 @@ def draw(path):
         for index, net in enumerate(nets):
             group.add(net, start - index * BUS_PITCH)
         buses[name] = group
-        return start - (len(nets) - 1) * BUS_PITCH
 
     # PAIR
     pair_strips, pair_gates = halves("tail", [("g_col", "d1"), ("g_ramp", "o1"), ("g_ramp", "o1"), ("g_col", "d1")],
@@ -431,34 +443,39 @@ def draw(path):
     pins, pair_right = mosfet(canvas, pair_x, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L, pair_strips, pair_gates,
                               ["up"] * len(pair_gates))
     buses["d"].connect(pins)
-    pair_pins = [pins]
     dummy_width = row_width(1, PAIR_L)
     left_dummy, _ = mosfet(canvas, pair_x - 0.3 - dummy_width, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L,
                            ["vss", "vss"], ["vss"], ["down"])
     right_dummy, right_end = mosfet(canvas, pair_right + 0.3, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L,
                                     ["vss", "vss"], ["vss"], ["down"])
     canvas.box("nsdm", pair_x - 0.3 - dummy_width - 0.125, pair_y - 0.125, right_end + 0.125, pair_top + 0.125)
-    zone("e", ["vss", "tail"], pair_y - 0.95)
+    zone("e", ["tail", "vss"], pair_y - 0.95)
     buses["e"].connect(pins)
     buses["e"].connect(left_dummy)
     buses["e"].connect(right_dummy)
-    pair_taps = []
-    for tap_x in (pair_x - 0.3 - dummy_width - TAP_GAP - STRIP, right_end + TAP_GAP):
+    left_tap = pair_x - 0.3 - dummy_width - TAP_GAP - STRIP
+    for tap_x in (left_tap, right_end + TAP_GAP):
         centre, low, high = tap(canvas, tap_x, pair_y, pair_finger_w, "p")
         buses["e"].stub("vss", centre, low)
-        pair_taps.append(centre)
+
+    # The tail's own tail bus sits below, so that no stubs meet on one bus from both sides.
+    zone("tail", ["tail"], buses["e"].y("vss") - BUS_PITCH)
+    link = left_tap - 0.8
+    buses["e"].stub("tail", link, buses["tail"].y("tail") - 0.16)
+    canvas.square("via1", link, buses["tail"].y("tail"), VIA_SIZE["via1"])
+    buses["tail"].reach("tail", link)
 
     # TAIL
-    tail_strips, tail_gates = with_dummies(*alternating("vss", "tail", "nbias", TAIL_FINGERS), "vss")
     assert TAIL_FINGERS % 2 == 0, "the tail must end on vss strips for its dummies"
+    tail_strips, tail_gates = with_dummies(*alternating("vss", "tail", "nbias", TAIL_FINGERS), "vss")
     tail_finger_w = TAIL_W / TAIL_FINGERS
-    tail_top = buses["e"].y("tail") - 0.9
+    tail_top = buses["tail"].y("tail") - 0.9
     tail_y = tail_top - tail_finger_w
     tail_width = row_width(len(tail_gates), TAIL_L)
     tail_x = x_mid - tail_width / 2
     pins, tail_right = mosfet(canvas, tail_x, tail_y, "n", TAIL_LVT, tail_finger_w, TAIL_L, tail_strips, tail_gates,
                               ["down"] * len(tail_gates))
-    buses["e"].connect(pins, ["tail"])
+    buses["tail"].connect(pins)
     zone("f", ["vss", "nbias", "preset_n"], tail_y - 0.9)
     buses["f"].connect(pins)
     for tap_x in (tail_x - TAP_GAP - STRIP, tail_right + TAP_GAP):
@@ -478,9 +495,11 @@ def draw(path):
                                 mirror_gates, heads)
     mirror_top = mirror_y + mirror_finger_w
     buses["c"].connect(pins)
-    zone("b", ["preset_n", "vdd"], mirror_top + 0.9 + BUS_PITCH)
+    # A well tap along the whole row keeps every finger within latch-up distance of it. Only
+    # vdd stubs rise from the mirror, so the tap's met1 can cross them.
+    tap_row(canvas, mirror_x, mirror_top + 0.8, mirror_width, "n")
+    zone("b", ["preset_n", "vdd"], mirror_top + 1.7 + BUS_PITCH)
     buses["b"].connect(pins)
-    well_taps = []
     for tap_x in (mirror_x - TAP_GAP - STRIP, mirror_right + TAP_GAP):
         centre, low, high = tap(canvas, tap_x, mirror_y, mirror_finger_w, "n")
         buses["b"].stub("vdd", centre, high)
@@ -490,7 +509,7 @@ def draw(path):
                                 ["bias_en"], ["down"], head_shift=0.25 + STRIP + PULLUP_L / 2 + HEAD / 2)
     buses["c"].connect(pins)
     buses["b"].connect(pins)
-    canvas.box("nwell", mirror_x - TAP_GAP - STRIP - 0.2, mirror_y - 0.2, pullup_right + 0.8, mirror_top + 0.2)
+    canvas.box("nwell", mirror_x - TAP_GAP - STRIP - 0.2, mirror_y - 0.2, pullup_right + 0.8, mirror_top + 1.3)
 
     # PRESET SWITCHES
     preset_strips, preset_gates = alternating("g_col", "vpre", "preset_n", PRESET_FINGERS)
@@ -544,7 +563,7 @@ def shunt(canvas, x, y):
         canvas.box("li", lefts[index], low, lefts[index + 1] + SHUNT_W, high)
     ends = []
     for left in (lefts[0], lefts[-1]):
-        low, high = contacts["bottom"] if SHUNT_SEGMENTS % 2 == 0 or left == lefts[0] else contacts["top"]
+        low, high = contacts["top"] if left != lefts[0] and SHUNT_SEGMENTS % 2 else contacts["bottom"]
         for row in contact_centres(low + 0.06, high - 0.06):
             canvas.square("mcon", left + SHUNT_W / 2, row, CONTACT)
         canvas.box("met1", left + SHUNT_W / 2 - M1_STUB / 2, low, left + SHUNT_W / 2 + M1_STUB / 2, high)
@@ -553,11 +572,11 @@ def shunt(canvas, x, y):
 
 
 def main(path):
-    canvas, array, buses, x_mid, column_right = draw(path)
+    canvas, array, buses, x_mid, column_right = draw()
 
     # BOTTOM-PLATE BUSES
     cap_nets = ["vss", "vdd", "plate_col", "plate_ramp", "hold", "hold_ref"]
-    cap_bus_y = {net: array["bottom_bus"] - 1.0 - index * 0.9 for index, net in enumerate(cap_nets)}
+    cap_bus_y = {net: array["bottom_bus"] - 2.5 - index * 0.9 for index, net in enumerate(cap_nets)}
     cap_bus_x = {}
     for (ring_column, net), top in array["lane_top"].items():
         lane = array["lanes"][ring_column][net]
@@ -570,7 +589,8 @@ def main(path):
     # TRUNKS
     channel = column_right + 2.0
     trunk_nets = ["vdd", "vss", "d1", "o1", "vpre", "preset_n"]
-    trunk_x = {net: channel + GATE_TRUNK_PITCH + 0.9 * (index + 1) for index, net in enumerate(trunk_nets)}
+    # The met3 trunks keep well clear of the gate trunks, whose coupling to them would differ.
+    trunk_x = {net: channel + GATE_TRUNK_PITCH + 2.5 + 0.9 * index for index, net in enumerate(trunk_nets)}
     trunk_zones = {"vdd": "abg", "vss": "ef", "d1": "cd", "o1": "cd", "vpre": "ag", "preset_n": "bf"}
     trunk_x["g_col"] = channel
     trunk_x["g_ramp"] = channel + GATE_TRUNK_PITCH
@@ -607,7 +627,7 @@ def main(path):
     # SHUNT
     ends, right = shunt(canvas, max(trunk_x.values()) + 2.0, buses["g"].y("vdd"))
     for net, (x, low, high) in zip(("d1", "o1"), ends):
-        buses["c"].stub(net, x, high)
+        buses["c"].stub(net, x, high if buses["c"].y(net) > high else low)
 
     for group in buses.values():
         group.draw()
