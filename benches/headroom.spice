@@ -6,9 +6,9 @@ preamp headroom over the input range
 * voltage-controlled sources that only sense, so it sits at the core's bias while its current
 * comes from those sources. Vds is read from the same nodes.
 
-.param pair_w = 16
+.param pair_w = 16  $ M1 and M2
 .param pair_l = 1
-.param tail_w = 8
+.param tail_w = 8  $ M5
 .param tail_l = 2
 .param plate_rest = 0.7  $ replaced by the settled vaz of a first run
 .param t_open = 3u
