@@ -1,15 +1,5 @@
 preamp headroom over the input range
 
-* Vdsat comes from bench replicas of M1, M2 and the tail, because the extracted netlist renumbers
-* the core's devices and their operating points cannot be probed there. Each replica has its
-* device's W and L, and its gate, source and drain follow the core's labelled nodes through
-* voltage-controlled sources that only sense, so it sits at the core's bias while its current
-* comes from those sources. Vds is read from the same nodes.
-
-.param pair_w = 16  $ M1 and M2
-.param pair_l = 1
-.param tail_w = 8  $ M5
-.param tail_l = 2
 .param plate_rest = 0.7  $ replaced by the settled vaz of a first run
 .param t_open = 3u
 .param t_bottom = 3.3u
@@ -57,23 +47,14 @@ Rhold vaz hold 10k
 Rhold_ref vaz hold_ref 10k
 
 * REPLICAS
-Egate1 replica_g1 0 xpre.g_col 0 1
-Egate2 replica_g2 0 xpre.g_ramp 0 1
-Esource replica_s 0 xpre.tail 0 1
-Edrain1 replica_d1 0 xpre.d1 0 1
-Edrain2 replica_d2 0 o1 0 1
-Xreplica1 replica_d1 replica_g1 replica_s vss sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l}
-+ ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w + 0.58} ps={2*pair_w + 0.58}
-Xreplica2 replica_d2 replica_g2 replica_s vss sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l}
-+ ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w + 0.58} ps={2*pair_w + 0.58}
-Xreplica_tail replica_s nbias vss vss sky130_fd_pr__nfet_01v8_lvt w={tail_w} l={tail_l}
-+ ad={0.29*tail_w} as={0.29*tail_w} pd={2*tail_w + 0.58} ps={2*tail_w + 0.58}
+.include include/preamp_replicas.spice
+Xreplicas xpre.g_col xpre.g_ramp xpre.tail xpre.d1 o1 nbias vss preamp_replicas
 
 .control
 set num_threads=1
 save vdd vaz plate_col xpre.d1 xpre.tail o1
-save @m.xreplica1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplica2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xreplica_tail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xreplicas.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplicas.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xreplicas.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * SETTLED VAZ
 tran 10n 3u 0 20n
@@ -83,9 +64,9 @@ reset
 
 * SWEEP
 tran 10n $&t_end 0 20n
-let margin_m1 = v(xpre.d1) - v(xpre.tail) - @m.xreplica1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let margin_m2 = v(o1) - v(xpre.tail) - @m.xreplica2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let margin_tail = v(xpre.tail) - @m.xreplica_tail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_m1 = v(xpre.d1) - v(xpre.tail) - @m.xreplicas.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_m2 = v(o1) - v(xpre.tail) - @m.xreplicas.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_tail = v(xpre.tail) - @m.xreplicas.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let pair_least = (margin_m1 + margin_m2 - abs(margin_m1 - margin_m2))/2
 let least = (pair_least + margin_tail - abs(pair_least - margin_tail))/2
 meas tran least_m1 min margin_m1 from=$&t_start to=$&t_stop

@@ -7,6 +7,11 @@ havenslope levels: five back-to-back conversions across the range
 .include include/stimulus.spice
 .include include/column.spice
 
+* HEADROOM REPLICAS
+.include include/preamp_replicas.spice
+Xreplicas xadc.xcomparator.xpreamp.g_col xadc.xcomparator.xpreamp.g_ramp xadc.xcomparator.xpreamp.tail
++ xadc.xcomparator.xpreamp.d1 xadc.xcomparator.o1 xadc.nbias 0 preamp_replicas
+
 * CONVERSIONS
 * The levels alternate between the ends of the range to show any memory of the last conversion.
 .param wake_edge = 4               $ first clock edge that samples pd low
@@ -59,12 +64,8 @@ Vramp ramp_source 0 PULSE({ramp_low} {ramp_high} {start_1 + 67*tclk} {256*tclk} 
 .csparam cross_5 = {start_5 + (67 + code_5 + 0.5)*tclk}
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(pd) v(ready)
-.save @m.xadc.xcomparator.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xadc.xcomparator.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xadc.xcomparator.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xadc.xcomparator.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xadc.xcomparator.xpreamp.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]
-.save @m.xadc.xcomparator.xpreamp.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(xadc.xcomparator.xpreamp.d1) v(xadc.xcomparator.xpreamp.tail) v(xadc.xcomparator.o1)
+.save @m.xreplicas.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplicas.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplicas.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .tran 1n {stop_time}
 
 .control
@@ -74,9 +75,9 @@ set wr_vecnames
 run
 
 * PAIR AND TAIL HEADROOM
-let m1 = @m.xadc.xcomparator.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xadc.xcomparator.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2 = @m.xadc.xcomparator.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xadc.xcomparator.xpreamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail = @m.xadc.xcomparator.xpreamp.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xadc.xcomparator.xpreamp.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m1 = v(xadc.xcomparator.xpreamp.d1) - v(xadc.xcomparator.xpreamp.tail) - @m.xreplicas.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2 = v(xadc.xcomparator.o1) - v(xadc.xcomparator.xpreamp.tail) - @m.xreplicas.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail = v(xadc.xcomparator.xpreamp.tail) - @m.xreplicas.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran headroom_m1_az find m1 at=$&az_time
 meas tran headroom_m2_az find m2 at=$&az_time
 meas tran headroom_tail_az find tail at=$&az_time
