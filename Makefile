@@ -1,6 +1,7 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
 IVERILOG_FLAGS := -g2012
@@ -9,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim sim signoff crossings offset-samples test test-python test-logic demo clean
+.PHONY: help cosim layout sim signoff crossings offset-samples test test-python test-logic demo clean
 
 # HELP
 help:
@@ -21,7 +22,8 @@ help:
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 30 min on 3 cores)'
 	@echo 'make test               unit tests of the figure scripts, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
-	@echo 'make clean              remove the co-simulation, test and demo builds'
+	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
+	@echo 'make clean              remove the co-simulation, layout, test and demo builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -29,6 +31,12 @@ cosim: build/cosim/sequencer.vvp
 build/cosim/sequencer.vvp: benches/cosim/sequencer_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_cosim -o $@ $^
+
+# LAYOUT
+# Always redrawn, so a patched copy never keeps a GDS whose time stamp looks newer.
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) scripts/draw_preamp.py build/gds/preamp.gds
 
 # TESTS
 test: test-python test-logic
@@ -97,4 +105,4 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo
+	rm -rf build/cosim build/logic build/demo build/gds
