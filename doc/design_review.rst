@@ -98,3 +98,105 @@ Two more cases were found by reading the plan and the specification.
      - code_shift_lsb and max_error_lsb are largest absolute values, and their tests include a negative error larger
        than the positive ones. The model and agreement benches are not built yet and carry the same rule in
        ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and waveforms and by running its benches at the crossings of the
+specification's ranges. Each finding is a failing case seen there. "whole run" and "core run" are the runs that the
+README's results name; "crossing runs" are ``signoff sim signoff/extra/crossings.toml BENCH --corner ... --samples 0``
+of 2026-12-25, whose table is in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 85 C and 1.4 V the plate auto-zero pfets (lvt 16/0.35) sit at Vgs of about 0 during the ramp and draw 0.8 to
+       1.4 uA from the column's 10 kOhm source, and the lvt preset pfets let the two gates droop apart. Levels read
+       code 255 as 254 (ff) and 249 (fs).
+     - serious
+     - The plate auto-zero switches pass vaz through a 16/0.15 lvt nfet. Their pfets are pfet_01v8 1/0.5, which leak
+       picoamps and hold the plates at vdd in power-down. The preset pfets are lvt 1/2. Design note "Switch leakage at
+       85 C and 1.4 V".
+     - Whole run: levels_error 0.0007 LSB at ff_hot_low_highrc and fs_hot_low, residual_crossings -0.75 mV at
+       fs_hot_low. Preset and plate settling at slow_cold with dvdd at 1.35 V in the design note.
+   * - R2
+     - At sf, 0 C, 1.4 V the pair has Vds - Vdsat of -4 to -10 mV at the top crossing, so codes 240 to 250 read 3 LSB
+       high and the top residual is +12.7 mV.
+     - serious
+     - Mirror 32/1, tail 32/2 from a 16/2 diode, inverter 1's switch at the mirror's current density, inverter 2 a
+       stage of its own whose replica presets the hold nodes. Design note "Pair and tail headroom at sf, 0 C, 1.4 V".
+     - Core run: core_headroom 72.8 mV at sf_cold_low and at least 113 mV elsewhere, on the extracted core. Whole run:
+       levels_error 0.60 LSB and residual_crossings -0.99 mV at sf_cold_low.
+   * - R3
+     - azloop passes a positive-feedback loop: the inverted sign of the tests' two-pole data reads 231.9 degrees.
+     - serious
+     - figures.py refuses a return ratio whose real part at the lowest frequency is not positive, and any margin
+       outside (0, 180].
+     - Unit tests of the inverted sign and of margins outside the range, which must fail.
+   * - R4
+     - The offset bench takes the last fall of o3 and, with no crossing in the slow window, prints about 0 mV (sf,
+       0 C, 1.4 V, where the residual was +12.7 mV).
+     - serious
+     - The crossing must lie inside the slow window or the run fails, and each residual is taken at the column's and
+       the ramp's sources, so leakage into the source impedances counts.
+     - Unit tests of a crossing outside the window. Whole run: every one of the 30 samples crossed inside its window.
+   * - R5
+     - The top level of levels is the centre of code 255, where the count saturates, so it cannot read high.
+     - serious
+     - The top level is the centre of code 250, still alternating between the ends.
+     - Whole run: the top level reads 251 (250 at sf_cold_low).
+   * - R6
+     - powerdown averaged its current before the taps settled: 0.525 uA at ff, 85 C, 1.4 V, high passives, where it
+       settles to 0.083 uA.
+     - minor
+     - The bench averages 1 us windows for 40 us, reports the settled current and the settling time, and refuses a
+       current still moving at the end.
+     - Whole run: pd_current 0.108 uA at fast_hot, pd_current_low_supply 0.091 uA at ff_hot_low_highrc.
+   * - R7
+     - The azloop transient cross-check cannot fail: overshoot is clamped to 0, and 0 reads as 90 degrees.
+     - minor
+     - A 0.2 mV step on hold_ref, less a run without it, is fitted to a two-pole closed loop from its 10, 50 and 90%
+       times. Own rows judge the fit's margin against the ac margin and the operating point's distances.
+     - Whole run: loop_step_agreement 1.2 to 4.1 degrees, loop_point_gates 0.061 mV, loop_point_outputs 0.85 mV.
+   * - R8
+     - Comments disagreed with sizes in bias.spice (starving pfets said 6/2 at 3 uA) and gain_stage.spice.
+     - minor
+     - Both files were resized for R2 and their comments now give the sizes and currents of the devices beside them.
+     - Read against the netlists.
+   * - R9
+     - The reset test sampled only after release, so removing gate_open's reset still passed.
+     - minor
+     - It samples every output during reset at both clock levels, and after release.
+     - ``make test``: reset_unknown_outputs = 0. On a scratch copy with gate_open's reset removed it reported 2.
+   * - R10
+     - dvdd below vdd was never run, though a low dvdd weakens every vdd-side pfet's off state.
+     - minor
+     - fast_hot and slow_cold with dvdd 50 mV below vdd are crossings.
+     - Crossing runs at fast_hot_dvdd_low and slow_cold_dvdd_low.
+   * - R11
+     - Wake-up was judged only against itself, with no level near the top and no power-down mid-conversion.
+     - minor
+     - The bench wakes a second time after a power-down in the middle of a conversion at the centre of code 250, and
+       an own row judges each settled code against the ideal one.
+     - Whole run: wake_settled_error 1.00 LSB at most, wake_code 0 LSB at every corner.
+   * - R12
+     - Delay spread at the crossings read 10.4 to 107 ns.
+     - minor
+     - Reported again after R1 and R2.
+     - Whole run: delay_spread 4.5 to 5.7 ns; crossing runs in the design notes.
+   * - New user
+     - ``make demo`` printed no ideal code and no verdict, ignored VIN and was silent for a minute; there was no
+       ``make help``; ``signoff sim`` after ``make clean`` failed on the missing co-simulation with no hint.
+     - minor
+     - The demo prints the ideal code beside each code and the row's verdict, takes VIN (refused outside 0 to VDD),
+       and says how long it takes; ``make help`` lists the targets, and ``make sim`` and ``make signoff`` build the
+       co-simulation first. signoff refuses a deck whose d_cosim file is missing before ngspice starts, so the bench
+       itself cannot print a hint.
+     - ``make demo`` and ``make demo VIN=0.5`` at tt: 64 and 193 for 64.0 and 192.0, then 84 and 84 for 83.7.
