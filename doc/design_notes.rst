@@ -98,7 +98,8 @@ millivolts and the trip is set by the switch alone; the switch is 2/1, long enou
 over process and temperature. The loop keeps 73 to 78 degrees of margin at the three corners in the scratch azloop
 runs. The top residual still follows the o1 to d1 difference at about 45 mV per volt, so a residual of 2 to 3 mV at
 the top remains at tt and fast_hot; the residual rows are judged at slow_cold, where the nominal residual is within
-0.4 mV at all three levels.
+0.4 mV at all three levels. The sizes of this note were replaced after the review of the first cut, see "Pair and tail
+headroom at sf, 0 C, 1.4 V" below.
 
 Delay bench at the top level
 ----------------------------
@@ -243,3 +244,143 @@ With inverter 1 at 8/1 and 2 uA, and inverter 2 the same stage, the delay bench 
 common offset by up to 3 LSB. Two changes brought it back inside 10 to 40 ns at most corners. Inverter 2 became a small
 stage of its own, so o2 carries a 2/1 gate instead of an 8/1 one, and inverter 1 runs at 3 uA with a 12/1 switch. At
 4 uA with a 16/1 switch the delay fell by a further 2 ns, but the loop margin at ss, 0 C, low passives fell to 55 degrees.
+
+Step cross-check of the auto-zero loop
+--------------------------------------
+
+The first azloop derived a second margin from the overshoot of a 2 mV step on hold_ref. A loop with 70 degrees of
+margin barely overshoots, so the figure was clamped to 0 and read as 90 degrees, and it could not fail. Fitting the
+step's 10, 50 and 90% times to a two-pole closed loop instead showed a slow tail that grew with the step, 77.8, 78.8 and
+81.1 degrees at slow_cold for 0.05, 1 and 4 mV (the same with reltol at 1e-5), and a run without any step showed the
+auto-zero still drifting when the step came. The bench now subtracts a run without the step and uses 0.2 mV. The fit
+still reads 1 to 4 degrees above the ac margin at every corner, which the own row loop_step_agreement bounds at 5.
+
+Drawing the preamp
+------------------
+
+- levels probed the pair's operating point as @m parameters, which the extracted netlist does not have, because
+  devices are renumbered. Every bench that reports the pair's and the tail's headroom now reads Vdsat from bench
+  replicas that follow the core's labelled nodes (benches/include/preamp_replicas.spice). On the schematic the
+  replicas' Vdsat equalled the core's own over the whole headroom sweep. The replicas have the schematic's W in one
+  device, while the drawn devices are 4 um fingers, so binning may shift Vdsat slightly on the extracted view.
+- The first layout wired g_ramp with 72.5 fF against 69.0 fF on g_col, about 0.35% of a gate's total. g_ramp's met2
+  buses ran under the met3 trunks, its met4 trunk ran 0.2 um beside the vdd met3 trunk, and the array's met1 vss bus
+  ran beside its bus. With the trunks moved and the buses equal in length the two gates carry 69.7 and 70.4 fF.
+- Overlapping met4 gate trunks at a 0.9 um pitch shorted g_col to g_ramp. DRC passed it and LVS found it. The pitch
+  is 1.6 um.
+- Rules met while drawing that the tool notes do not list: tap contacts need 0.12 um of enclosure along the strip
+  (licon.7); KLayout wants via3 0.14 um from capm (capm.5) where Magic asks 0.08 um; Magic refuses a via2 exactly
+  0.1 um from capm, and 0.16 um passes; met3 pads in via stacks need 0.5 x 0.5 um for met3's minimum area; the nsdm
+  gap between the pair's dummy islands must be filled (nsdm.1); met1 stubs that reach one bus from both sides make
+  notches, so the tail has a bus of its own.
+- ngspice's find at the last time point fails with "out of interval", so the headroom sweep runs 200 ns past its end.
+
+Crossings
+---------
+
+After the fixes above, each block's shortest bench ran at the crossings of the specification's ranges, with the
+preamp extracted from its layout. The first six rows are corners of signoff/havenslope.toml and come from the whole
+run (the README names it). The last four come from ``make crossings`` of 2026-12-25, which runs
+``signoff sim signoff/extra/crossings.toml BENCH --corner ... --samples 0``. Residuals are nominal (no mismatch) and
+taken against the sources; "margin" is the least Vds - Vdsat of the pair and of the tail at the five levels'
+crossings; delay is from the crossing of the plates to o3 at the ramp's slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - levels error, offset (LSB)
+     - margin pair, tail (mV)
+     - loop margin (deg)
+     - delay, spread (ns)
+     - residual 20 mV, mid, top (mV)
+     - wake-up
+     - power-down
+   * - tt
+     - 0.0004, +1.00
+     - 296, 166
+     - 72.0
+     - 31.0 to 35.9, 4.9
+     - not run
+     - 2.57 us, shift 0, error 1.0 LSB
+     - not run
+   * - slow_cold
+     - 0.0006, +1.00
+     - 174, 122
+     - 66.4
+     - 29.3 to 34.6, 5.2
+     - 30 samples in the README
+     - 2.57 us, 0, 1.0 LSB
+     - not run
+   * - fast_hot
+     - 0.0007, +1.00
+     - 434, 210
+     - 71.5
+     - 30.7 to 36.0, 5.3
+     - not run
+     - 2.57 us, 0, 1.0 LSB
+     - 0.108 uA, clamps within 3.9 mV
+   * - ff, 85 C, 1.4 V, high
+     - 0.0006, +1.00
+     - 399, 164
+     - 75.7
+     - 39.9 to 44.4, 4.5
+     - not run
+     - 2.57 us, 0, 1.0 LSB
+     - 0.091 uA, 4.8 mV
+   * - fs, 85 C, 1.4 V
+     - 0.0006, +1.00
+     - 480, 129
+     - 77.0
+     - 39.6 to 45.3, 5.7
+     - 1.05, 0.11, -0.75
+     - 2.57 us, 0, 1.0 LSB
+     - not run
+   * - sf, 0 C, 1.4 V
+     - 0.60, +0.40
+     - 80, 146
+     - 74.4
+     - 24.9 to 30.4, 5.4
+     - 0.74, -0.01, -0.99
+     - 2.57 us, 0, 0.0 LSB
+     - not run
+   * - ss, 0 C, 1.4 V, low
+     - 0.60, +0.40
+     - 157, 114
+     - 63.1
+     - 23.8 to 31.1, 7.2
+     - 0.88, -0.00, -1.10
+     - 2.57 us, 0, 0.0 LSB
+     - 0.0001 uA, 0.001 mV
+   * - ff, 85 C, 1.4 V, low
+     - 0.0006, +1.00
+     - 374, 150
+     - 74.0
+     - 33.4 to 39.4, 6.0
+     - 0.95, 0.01, -0.79
+     - 2.57 us, 0, 1.0 LSB
+     - 0.092 uA, 3.8 mV
+   * - fast_hot, dvdd 1.55 V
+     - 0.0007, +1.00
+     - 434, 210
+     - 71.0
+     - 30.7 to 36.1, 5.4
+     - 0.90, -0.06, -0.93
+     - 2.57 us, 0, 1.0 LSB
+     - 0.170 uA, 9.2 mV
+   * - slow_cold, dvdd 1.35 V
+     - 0.0006, +1.00
+     - 174, 124
+     - 65.1
+     - 29.5 to 34.7, 5.2
+     - 0.77, 0.04, -0.68
+     - 2.57 us, 0, 1.0 LSB
+     - 0.0001 uA, 0.001 mV
+
+Every row of the specification holds at every crossing, and no block stopped working. Two things sit outside the
+plan's budgets without failing a row. The delay reaches 45 ns at 85 C and 1.4 V, above the plan's 40 ns, and still
+leaves the common offset at +1.0 LSB. At sf and ss, 0 C, 1.4 V the comparator is fast enough that the code-centre
+levels read exact, so the common offset drops to +0.4 LSB and one level lands 0.6 LSB away from it. The three
+crossings where the first cut failed (85 C at 1.4 V with ff and with fs, and sf at 0 C) are corners of
+signoff/havenslope.toml, with own rows on the top residual and on the power-down current, and signoff/preamp.toml
+judges core_headroom at sf and ss, 0 C, 1.4 V as well.
