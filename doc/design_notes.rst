@@ -384,3 +384,32 @@ levels read exact, so the common offset drops to +0.4 LSB and one level lands 0.
 crossings where the first cut failed (85 C at 1.4 V with ff and with fs, and sf at 0 C) are corners of
 signoff/havenslope.toml, with own rows on the top residual and on the power-down current, and signoff/preamp.toml
 judges core_headroom at sf and ss, 0 C, 1.4 V as well.
+
+Offset samples at tt and fast_hot
+---------------------------------
+
+CI runs the offset bench's 30 mismatch samples at slow_cold only. ``make offset-samples`` of 2026-12-25 ran the same 30
+samples at tt and at fast_hot, with the preamp extracted. Every residual lies within 3 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - residual at 20 mV
+     - at mid-scale
+     - at VDD - 20 mV
+     - before auto-zero
+   * - tt
+     - 0.08 to 1.45 mV
+     - -0.23 to 0.32 mV
+     - -1.38 to 0.01 mV
+     - -24.1 to 24.9 mV
+   * - fast_hot
+     - 0.16 to 1.57 mV
+     - -0.29 to 0.28 mV
+     - -1.71 to -0.20 mV
+     - -23.5 to 26.1 mV
+
+The nominal residual at VDD - 20 mV was 2.6 mV at tt and 2.0 mV at fast_hot with the first cut's sizes. The residuals
+now share a slope of about 2 mV over the range at every corner, which the C ratio and the pair's output conductance
+both give. It is 0.4 LSB and common to every level.

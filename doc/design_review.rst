@@ -197,4 +197,5 @@ of 2026-12-25, whose table is in the design notes.
        and says how long it takes; ``make help`` lists the targets, and ``make sim`` and ``make signoff`` build the
        co-simulation first. signoff refuses a deck whose d_cosim file is missing before ngspice starts, so the bench
        itself cannot print a hint.
-     - ``make demo`` and ``make demo VIN=0.5`` at tt: 64 and 193 for 64.0 and 192.0, then 84 and 84 for 83.7.
+     - ``make demo`` and ``make demo VIN=0.5`` at tt: 65 and 193 for 64.0 and 192.0, then 84 and 84 for 83.7;
+       ``make demo VIN=2`` stops with the range.
