@@ -411,5 +411,5 @@ samples at tt and at fast_hot, with the preamp extracted. Every residual lies wi
      - -23.5 to 26.1 mV
 
 The nominal residual at VDD - 20 mV was 2.6 mV at tt and 2.0 mV at fast_hot with the first cut's sizes. The residuals
-now share a slope of about 2 mV over the range at every corner, which the C ratio and the pair's output conductance
-both give. It is 0.4 LSB and common to every level.
+now fall by about 2 mV from 20 mV to VDD - 20 mV at every corner, a slope whose cause we have not isolated. It is
+0.4 LSB over the whole range.
