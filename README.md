@@ -65,7 +65,9 @@ preamp from its extracted layout (capacitance only) and every other block from i
 estimated wire loads. signoff labels the whole run's rows "on the schematic" because of those other blocks; the run
 folders' cells.spice says "preamp, extracted by Magic". The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and
 cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). No figure is from the model yet.
-`signoff/pending` lists every open row with its reason.
+`.ci/run` in a fresh clone of commit 04d063e on 2026-12-25 gave the same figures in both configurations to the
+printed digit, in 17.9 minutes of wall time and 121 CPU minutes on 8 cores. `signoff/pending` lists every open row
+with its reason.
 
 | row | figure | limit | corner | value | run |
 |---|---|---|---|---|---|
