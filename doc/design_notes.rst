@@ -194,8 +194,10 @@ mirror (32/2 at 8 uA, 0.5 uA per square) took 0.77 V of Vsg, and the tail (8/2 a
 
 M2's drain is o1, which the loop parks at inverter 1's trip point and returns there at each crossing, so a lower mirror
 Vsg helps M2 only if that trip point moves with the mirror diode. Each attempt below was a nominal run of a scratch
-comparator deck at all nine corners of the first crossing table (three levels plus the centre of code 250, residual
-taken against the sources, Vds - Vdsat of M1, M2 and the tail at the crossing).
+comparator deck (not kept) on the schematic at tt, slow_cold, fast_hot and six crossings (ss, 0 C, 1.4 V with low
+passives; ff, 85 C, 1.4 V with low and with high passives; sf, 0 C, 1.4 V; fs, 85 C, 1.4 V; fast_hot with dvdd at
+1.55 V), at three levels plus the centre of code 250, with the residual taken against the sources and Vds - Vdsat of
+M1, M2 and the tail read at the crossing.
 
 .. list-table::
    :header-rows: 1
