@@ -18,12 +18,12 @@ help:
 	@echo 'make demo VIN=0.5       both conversions at VIN volts, from 0 to VDD ($(TT_VDD) V at tt)'
 	@echo 'make sim BENCH=levels   one bench at CORNER (default tt) without mismatch samples'
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
-	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 25 min on 3 cores)'
-	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 30 min on 3 cores)'
-	@echo 'make test               unit tests of the figure scripts, the sequencer testbench and the reset test'
+	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
+	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
+	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
-	@echo 'make clean              remove the co-simulation, layout, test and demo builds'
+	@echo 'make clean              remove the co-simulation, layout, test, demo, crossings and offset-sample builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -105,4 +105,4 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo build/gds
+	rm -rf build/cosim build/logic build/demo build/gds build/crossings build/crossings.*.log build/offset-samples

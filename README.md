@@ -117,7 +117,7 @@ line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that f
     make demo            # two conversions at tt at the centres of codes 64 and 192, with the ideal codes and a verdict
     make demo VIN=0.5    # both conversions at 0.5 V
     make layout          # draws the preamp into build/gds/preamp.gds
-    make test            # unit tests of the figure scripts, the sequencer testbench and its reset test in Icarus
+    make test            # unit tests of the figure scripts and the headroom replicas, the sequencer testbench and its reset test
 
 CI runs `.ci/run`: it builds the co-simulation and the layout, runs `signoff run` on each configuration in `signoff/`
 (`havenslope.toml`, kind models, the whole column; `preamp.toml`, kind analog, the drawn core alone), prints
@@ -129,7 +129,8 @@ CI runs `.ci/run`: it builds the co-simulation and the layout, runs `signoff run
 - `rtl/sequencer.sv`: the sequencer; `benches/cosim/` wraps it for d_cosim.
 - `benches/`: plain ngspice decks; `benches/include/` holds what they share: the list of circuit files, the whole
   column with its sequencer, the column's stimulus, and the comparator bench harness.
-- `scripts/figures.py`: computes each bench's figures from its log and tables; its tests are in `tests/`.
+- `scripts/figures.py`: computes each bench's figures from its log and tables; its tests are in `tests/`, beside
+  `tests/test_netlists.py`, which checks that the headroom bench's replicas keep the preamp's pair and tail sizes.
 - `scripts/draw_preamp.py`: draws the preamp with klayout.db; `scripts/plot_layout.py` draws its picture,
   `doc/figures/preamp_layout.png`. `tests/faults/` holds the planted faults.
 - `scripts/plot_datasheet.py`: draws `doc/figures/*.png` from a whole run's folder (needs matplotlib; CI does not run
