@@ -408,6 +408,13 @@ def row_width(fingers, length):
     return (fingers + 1) * STRIP + fingers * length
 
 
+def centred_row(canvas, x_mid, y, channel, lvt, width, length, strips, gates, heads):
+    """A MOSFET row centred on x_mid; returns its left edge, its pins and its right edge."""
+    x = x_mid - row_width(len(gates), length) / 2
+    pins, right = mosfet(canvas, x, y, channel, lvt, width, length, strips, gates, heads)
+    return x, pins, right
+
+
 # ASSEMBLY
 def draw():
     canvas = Canvas("preamp")
@@ -438,10 +445,8 @@ def draw():
     zone("d", ["d1", "g_col", "g_ramp", "o1"], zone_d + 3 * BUS_PITCH)
     pair_top = zone_d - 0.84
     pair_y = pair_top - pair_finger_w
-    pair_width = row_width(len(pair_gates), PAIR_L)
-    pair_x = x_mid - pair_width / 2
-    pins, pair_right = mosfet(canvas, pair_x, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L, pair_strips, pair_gates,
-                              ["up"] * len(pair_gates))
+    pair_x, pins, pair_right = centred_row(canvas, x_mid, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L, pair_strips,
+                                           pair_gates, ["up"] * len(pair_gates))
     buses["d"].connect(pins)
     dummy_width = row_width(1, PAIR_L)
     left_dummy, _ = mosfet(canvas, pair_x - 0.3 - dummy_width, pair_y, "n", PAIR_LVT, pair_finger_w, PAIR_L,
@@ -471,10 +476,8 @@ def draw():
     tail_finger_w = TAIL_W / TAIL_FINGERS
     tail_top = buses["tail"].y("tail") - 0.9
     tail_y = tail_top - tail_finger_w
-    tail_width = row_width(len(tail_gates), TAIL_L)
-    tail_x = x_mid - tail_width / 2
-    pins, tail_right = mosfet(canvas, tail_x, tail_y, "n", TAIL_LVT, tail_finger_w, TAIL_L, tail_strips, tail_gates,
-                              ["down"] * len(tail_gates))
+    tail_x, pins, tail_right = centred_row(canvas, x_mid, tail_y, "n", TAIL_LVT, tail_finger_w, TAIL_L, tail_strips,
+                                           tail_gates, ["down"] * len(tail_gates))
     buses["tail"].connect(pins)
     zone("f", ["vss", "nbias", "preset_n"], tail_y - 0.9)
     buses["f"].connect(pins)
@@ -488,16 +491,14 @@ def draw():
     mirror_finger_w = MIRROR_W / MIRROR_FINGERS
     zone("c", ["d1", "o1", "bias_en"], zone_d + 3 * BUS_PITCH + 2.1)
     mirror_y = buses["c"].y("d1") + 0.78
-    mirror_width = row_width(len(mirror_gates), MIRROR_L)
-    mirror_x = x_mid - mirror_width / 2
     heads = ["up"] + ["down"] * (len(mirror_gates) - 2) + ["up"]
-    pins, mirror_right = mosfet(canvas, mirror_x, mirror_y, "p", MIRROR_LVT, mirror_finger_w, MIRROR_L, mirror_strips,
-                                mirror_gates, heads)
+    mirror_x, pins, mirror_right = centred_row(canvas, x_mid, mirror_y, "p", MIRROR_LVT, mirror_finger_w, MIRROR_L,
+                                               mirror_strips, mirror_gates, heads)
     mirror_top = mirror_y + mirror_finger_w
     buses["c"].connect(pins)
     # A well tap along the whole row keeps every finger within latch-up distance of it. Only
     # vdd stubs rise from the mirror, so the tap's met1 can cross them.
-    tap_row(canvas, mirror_x, mirror_top + 0.8, mirror_width, "n")
+    tap_row(canvas, mirror_x, mirror_top + 0.8, mirror_right - mirror_x, "n")
     zone("b", ["preset_n", "vdd"], mirror_top + 1.7 + BUS_PITCH)
     buses["b"].connect(pins)
     for tap_x in (mirror_x - TAP_GAP - STRIP, mirror_right + TAP_GAP):
@@ -513,10 +514,9 @@ def draw():
 
     # PRESET SWITCHES
     preset_strips, preset_gates = alternating("g_col", "vpre", "preset_n", PRESET_FINGERS)
-    preset_x = x_mid - row_width(PRESET_FINGERS, PRESET_L) / 2
     top_preset_y = buses["b"].y("preset_n") + 0.84
-    pins, preset_right = mosfet(canvas, preset_x, top_preset_y, "p", PRESET_LVT, PRESET_W, PRESET_L, preset_strips,
-                                preset_gates, ["down"] * PRESET_FINGERS)
+    preset_x, pins, preset_right = centred_row(canvas, x_mid, top_preset_y, "p", PRESET_LVT, PRESET_W, PRESET_L,
+                                               preset_strips, preset_gates, ["down"] * PRESET_FINGERS)
     buses["b"].connect(pins)
     zone("a", ["vdd", "vpre", "g_col"], top_preset_y + PRESET_W + 0.84 + 2 * BUS_PITCH)
     buses["a"].connect(pins)
