@@ -4,7 +4,6 @@
 .include ../../circuits/preamp.spice
 .include ../../circuits/gain_stage.spice
 .include ../../circuits/second_stage.spice
-.include ../../circuits/trip_reference.spice
 .include ../../circuits/az_switches.spice
 .include ../../circuits/latch.spice
-.include ../../circuits/comparator.spice
+.include parents.spice
