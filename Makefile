@@ -10,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim layout sim signoff crossings offset-samples test test-python test-logic demo clean
+.PHONY: help cosim layout sim signoff crossings offset-samples logic-conversion test test-python test-logic demo clean
 
 # HELP
 help:
@@ -20,6 +20,7 @@ help:
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
+	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 30 min, after the flow)'
 	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
@@ -80,6 +81,12 @@ crossings: cosim
 offset-samples: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,fast_hot --samples 30 -j $(JOBS) --out build/offset-samples
 
+# The power bench averages the sequencer's current over a window of each phase. This runs the whole
+# conversion that those windows stand for.
+logic-conversion:
+	$(SIGNOFF) sim signoff/extra/logic_conversion.toml logic_conversion --corner tt --samples 0 -j 1 \
+		--out build/logic-conversion
+
 # DEMO
 TT_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('signoff/havenslope.limits.toml', 'rb'))['corner']; print(next(corner['vdd'] for corner in corners if corner['name'] == 'tt'))")
 DEMO_AT = $(if $(VIN),--at level_1=$(VIN) --at level_2=$(VIN))
@@ -105,4 +112,5 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo build/gds build/crossings build/crossings.*.log build/offset-samples
+	rm -rf build/cosim build/logic build/demo build/gds build/crossings build/crossings.*.log build/offset-samples \
+		build/logic-conversion

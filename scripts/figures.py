@@ -47,8 +47,8 @@ def parse_number(token, where):
 
 
 class RunLog:
-    def __init__(self, folder):
-        self.path = folder / "run.log"
+    def __init__(self, folder, file_name="run.log"):
+        self.path = folder / file_name
         self.tokens = {}
         for line in read_text(self.path).splitlines():
             name, equals, rest = line.partition("=")
@@ -528,14 +528,6 @@ def delay_figures(folder):
     ]
 
 
-def power_figures(folder):
-    log = RunLog(folder)
-    return [
-        ("analog_current_ua", -1e6 * log.value("analog_average_a")),
-        ("logic_current_ua", -1e6 * log.value("logic_average_a")),
-    ]
-
-
 # A window within 10% of the last one, or within 1 nA, counts as settled. The floor keeps the
 # picoamp drift of the cold corners from reading as an unsettled current.
 SETTLED_BAND = 0.1
@@ -593,7 +585,6 @@ BENCHES = {
     "offset": offset_figures,
     "azloop": azloop_figures,
     "delay": delay_figures,
-    "power": power_figures,
     "powerdown": powerdown_figures,
 }
 
@@ -606,6 +597,21 @@ def format_value(value):
     return f"{value + 0.0:.6g}"
 
 
+def report(program, compute):
+    try:
+        figures = compute()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise FigureError(f"{name} is not a finite number")
+    except FigureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         print(f"usage: figures.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -616,18 +622,7 @@ def main(arguments):
         print(f"figures.py {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    try:
-        figures = BENCHES[bench](Path(folder))
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise FigureError(f"{name} is not a finite number")
-    except FigureError as error:
-        print(f"figures.py {bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {format_value(value)}")
-    return 0
+    return report(f"figures.py {bench}", lambda: BENCHES[bench](Path(folder)))
 
 
 if __name__ == "__main__":

@@ -520,7 +520,7 @@ class AzloopTest(FigureCase):
         self.fails("azloop", {**files, "step.txt": "\n".join(jump) + "\n"}, "fits no two-pole closed loop")
 
 
-# DELAY, POWER AND POWER-DOWN
+# DELAY AND POWER-DOWN
 
 def delay_log(delays):
     return log_text({f"delay_{index}": delay for index, delay in enumerate(delays, 1)})
@@ -537,18 +537,6 @@ class DelayTest(FigureCase):
         self.fails("delay", {"run.log": delay_log([22e-9, -18e-9, 25e-9, 20e-9, 19e-9])}, "not positive")
         self.fails("delay", {"run.log": delay_log([22e-9, 18e-9, 25e-9, 20e-9])}, "expected 5")
         self.fails("delay", {"run.log": delay_log([22e-9] * 5) + "delay_3 = failed\n"}, "delay_3 failed")
-
-
-class PowerTest(FigureCase):
-    def test_currents_keep_sign(self):
-        log = log_text({"analog_average_a": -5.2e-5, "logic_average_a": 1.3e-5})
-        figures = self.figures("power", {"run.log": log})
-        self.assertFigures(figures, {"analog_current_ua": 52.0, "logic_current_ua": -13.0})
-
-    def test_bad_power(self):
-        self.fails("power", {"run.log": "analog_average_a = -5.2e-5\n"}, "logic_average_a")
-        self.fails("power", {"run.log": "analog_average_a = -5.2e-5\nlogic_average_a = -nan\n"},
-                   "not a finite number")
 
 
 def powerdown_log(clamps, currents_ua=None, window_s=1e-6):

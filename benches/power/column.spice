@@ -1,7 +1,9 @@
-havenslope power: supply currents over one conversion
-
-.include include/stimulus.spice
-.include include/column.spice
+* COLUMN
+* scripts/power.py includes the blocks and benches/include/stimulus.spice ahead of this. The sequencer
+* runs in d_cosim and draws nothing, so dvdd feeds only the control buffers.
+Xadc vdd dvdd 0 vin ramp bias_en bias_en_n preset preset_n plate_az plate_az_n
++ plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
++ latch_clk cmp adc
 
 * CONVERSION
 .param wake_edge = 4               $ first clock edge that samples pd low
@@ -32,7 +34,5 @@ Vramp ramp_source 0 PULSE({ramp_low} {ramp_high} {start_1 + 67*tclk} {256*tclk} 
 set num_threads=1
 run
 meas tran analog_average_a avg i(vvdd) from=$&average_from to=$&average_to
-meas tran logic_average_a avg i(vdvdd) from=$&average_from to=$&average_to
+meas tran buffers_average_a avg i(vdvdd) from=$&average_from to=$&average_to
 .endc
-
-.end
