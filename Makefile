@@ -10,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim layout sim signoff crossings offset-samples test test-python test-logic demo clean
+.PHONY: help cosim layout flow sim signoff crossings offset-samples test test-python test-logic demo clean
 
 # HELP
 help:
@@ -23,7 +23,8 @@ help:
 	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
-	@echo 'make clean              remove the co-simulation, layout, test, demo, crossings and offset-sample builds'
+	@echo 'make flow               the sequencer through the OpenROAD flow into build/flow, and its netlist build/flow/sequencer.cdl'
+	@echo 'make clean              remove the co-simulation, layout, flow, test, demo, crossings and offset-sample builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -37,6 +38,24 @@ build/cosim/sequencer.vvp: benches/cosim/sequencer_cosim.sv $(RTL)
 layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) scripts/draw_preamp.py build/gds/preamp.gds
+
+# LOGIC FLOW
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sequencer/base
+FLOW_CORES ?= 2
+OPENROAD ?= openroad
+
+flow: $(FLOW_WORK)/sequencer.cdl
+
+# The flow tracks neither its configuration nor the SDC, so every change starts it afresh.
+$(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/sequencer.sdc
+	@test -n "$$FLOW_HOME" || { echo 'FLOW_HOME is not set'; exit 1; }
+	rm -rf $(FLOW_WORK)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) || { rm -f $@; exit 1; }
+
+$(FLOW_WORK)/sequencer.cdl: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_CDL=$@ $(OPENROAD) -no_init -exit flow/write_cdl.tcl
 
 # TESTS
 test: test-python test-logic
@@ -105,4 +124,4 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo build/gds build/crossings build/crossings.*.log build/offset-samples
+	rm -rf build/cosim build/logic build/demo build/gds build/flow build/crossings build/crossings.*.log build/offset-samples

@@ -1,0 +1,24 @@
+set results $::env(FLOW_RESULTS)
+
+# ROUTED DESIGN AT ONE CORNER
+read_db $results/6_final.odb
+read_liberty $::env(FLOW_LIBERTY)
+read_spef $results/6_final.spef
+read_sdc flow/sequencer.sdc
+set_propagated_clock [all_clocks]
+set constrained [check_setup -verbose]
+
+# FIGURES
+set scene [sta::find_scene default]
+puts "flow: corner = $::env(FLOW_CORNER)"
+puts "flow: check_setup = [expr {$constrained ? "clean" : "issues"}]"
+puts "flow: setup_slack_s = [sta::worst_slack_scene $scene max]"
+puts "flow: hold_slack_s = [sta::worst_slack_scene $scene min]"
+
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+    if {[[$instance getMaster] getType] eq "CORE"} {
+        incr cells
+    }
+}
+puts "flow: cells = $cells"
