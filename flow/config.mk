@@ -12,11 +12,13 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# Both ends of the supply range, so every repair sees the slow setup and the fast hold case.
+# The kit's Liberty corners that bracket 1.4 to 1.6 V and 0 to 85 C, so that every repair sees both
+# the slow setup case and the fast hold case.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v40.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v65.lib
 
 # FLOORPLAN AND REPAIR
 export CORE_UTILIZATION = 40
+# Hold repair aims 0.1 ns above zero, to leave a margin for what detailed routing changes.
 export HOLD_SLACK_MARGIN = 0.1
