@@ -20,7 +20,7 @@ help:
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
-	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
+	@echo 'make test               unit tests of the scripts and the replica sizes, the sequencer testbench, the logic bench around the model and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
 	@echo 'make flow               the sequencer through the OpenROAD flow into build/flow, and its netlist build/flow/sequencer.cdl'
@@ -63,17 +63,19 @@ test: test-python test-logic
 test-python:
 	$(PYTHON) -m unittest discover -s tests
 
-build/logic/%.vvp: tests/logic/%.sv $(RTL)
+build/logic/sequencer_tb.vvp: tests/logic/sequencer_tb.sv tests/logic/phase_table.svh $(RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s $* -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -I tests/logic -s sequencer_tb -o $@ tests/logic/sequencer_tb.sv $(RTL)
 
-# vvp exits with 0 whatever the benches find, so their printed counts decide.
-test-logic: build/logic/sequencer_tb.vvp build/logic/reset_test.vvp
+# vvp exits with 0 whatever the benches find, so their printed counts decide. The logic bench
+# around the model and the reset test run through the same script as the logic bench of signoff.
+test-logic: build/logic/sequencer_tb.vvp
 	$(VVP) -n build/logic/sequencer_tb.vvp > build/logic/sequencer_tb.log
-	$(VVP) -n build/logic/reset_test.vvp > build/logic/reset_test.log
-	@cat build/logic/sequencer_tb.log build/logic/reset_test.log
+	$(PYTHON) scripts/logic_bench.py build/logic > build/logic/counts.log
+	@cat build/logic/sequencer_tb.log build/logic/counts.log
 	@grep -qx 'failures = 0' build/logic/sequencer_tb.log || { echo 'sequencer_tb failed'; exit 1; }
-	@grep -qx 'reset_unknown_outputs = 0' build/logic/reset_test.log || { echo 'reset_test failed'; exit 1; }
+	@grep -qx 'failures = 0' build/logic/counts.log || { echo 'havenslope_tb failed'; exit 1; }
+	@grep -qx 'reset_unknown_outputs = 0' build/logic/counts.log || { echo 'reset_test failed'; exit 1; }
 
 # SIGN-OFF
 # Every column bench needs the co-simulation build, so these calls build it first.
