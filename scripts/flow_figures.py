@@ -109,7 +109,7 @@ def time_corner(corner, liberty):
     return parse_timing(run.stdout, corner)
 
 
-def main():
+def measure():
     if "PDK_ROOT" not in os.environ:
         raise FigureError("PDK_ROOT is not set")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -122,18 +122,20 @@ def main():
 
     reports = {corner: time_corner(corner, library / name) for corner, name in CORNERS.items()}
 
+    figures = {}
     for corner, report in reports.items():
-        print(f"setup_slack_{corner}_ns = {report['setup_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {report['hold_ns']:.4f}")
-    print(f"setup_slack_ns = {worst({corner: report['setup_ns'] for corner, report in reports.items()}):.4f}")
-    print(f"hold_slack_ns = {worst({corner: report['hold_ns'] for corner, report in reports.items()}):.4f}")
-    print(f"route_violations = {violations}")
-    print(f"cells = {reports['slow']['cells']}")
+        figures[f"setup_slack_{corner}_ns"] = f"{report['setup_ns']:.4f}"
+        figures[f"hold_slack_{corner}_ns"] = f"{report['hold_ns']:.4f}"
+    figures["setup_slack_ns"] = f"{worst({corner: report['setup_ns'] for corner, report in reports.items()}):.4f}"
+    figures["hold_slack_ns"] = f"{worst({corner: report['hold_ns'] for corner, report in reports.items()}):.4f}"
+    figures["route_violations"] = violations
+    figures["cells"] = reports["slow"]["cells"]
+    return figures
 
 
 if __name__ == "__main__":
     try:
-        main()
+        for name, value in measure().items():
+            print(f"{name} = {value}")
     except FigureError as error:
-        print(f"flow_figures: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(f"flow_figures: {error}")
