@@ -10,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim layout sim signoff crossings offset-samples logic-conversion test test-python test-logic demo clean
+.PHONY: help cosim layout flow sim signoff crossings offset-samples logic-conversion test test-python test-logic demo clean
 
 # HELP
 help:
@@ -20,11 +20,12 @@ help:
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
-	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 30 min, after the flow)'
-	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
+	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 30 min)'
+	@echo 'make test               unit tests of the scripts and the replica sizes, the sequencer testbench, the logic bench around the model and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
-	@echo 'make clean              remove the co-simulation, layout, test, demo, crossings and offset-sample builds'
+	@echo 'make flow               the sequencer through the OpenROAD flow into build/flow, and its netlist build/flow/sequencer.cdl'
+	@echo 'make clean              remove the co-simulation, layout, flow, test, demo, crossings, offset-sample and whole-conversion builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -39,23 +40,43 @@ layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) scripts/draw_preamp.py build/gds/preamp.gds
 
+# LOGIC FLOW
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sequencer/base
+FLOW_CORES ?= 2
+OPENROAD ?= openroad
+
+flow: $(FLOW_WORK)/sequencer.cdl
+
+# The flow tracks neither its configuration nor the SDC, so every change starts it afresh.
+$(FLOW_RESULTS)/6_final.odb: $(RTL) flow/config.mk flow/sequencer.sdc
+	@test -n "$$FLOW_HOME" || { echo 'FLOW_HOME is not set'; exit 1; }
+	rm -rf $(FLOW_WORK)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) || { rm -f $@; exit 1; }
+
+$(FLOW_WORK)/sequencer.cdl: $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_CDL=$@ $(OPENROAD) -no_init -exit flow/write_cdl.tcl
+
 # TESTS
 test: test-python test-logic
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests
 
-build/logic/%.vvp: tests/logic/%.sv $(RTL)
+build/logic/sequencer_tb.vvp: tests/logic/sequencer_tb.sv tests/logic/phase_table.svh $(RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s $* -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -I tests/logic -s sequencer_tb -o $@ tests/logic/sequencer_tb.sv $(RTL)
 
-# vvp exits with 0 whatever the benches find, so their printed counts decide.
-test-logic: build/logic/sequencer_tb.vvp build/logic/reset_test.vvp
+# vvp exits with 0 whatever the benches find, so their printed counts decide. The logic bench
+# around the model and the reset test run through the same script as the logic bench of signoff.
+test-logic: build/logic/sequencer_tb.vvp
 	$(VVP) -n build/logic/sequencer_tb.vvp > build/logic/sequencer_tb.log
-	$(VVP) -n build/logic/reset_test.vvp > build/logic/reset_test.log
-	@cat build/logic/sequencer_tb.log build/logic/reset_test.log
+	$(PYTHON) scripts/logic_bench.py build/logic > build/logic/counts.log
+	@cat build/logic/sequencer_tb.log build/logic/counts.log
 	@grep -qx 'failures = 0' build/logic/sequencer_tb.log || { echo 'sequencer_tb failed'; exit 1; }
-	@grep -qx 'reset_unknown_outputs = 0' build/logic/reset_test.log || { echo 'reset_test failed'; exit 1; }
+	@grep -qx 'failures = 0' build/logic/counts.log || { echo 'havenslope_tb failed'; exit 1; }
+	@grep -qx 'reset_unknown_outputs = 0' build/logic/counts.log || { echo 'reset_test failed'; exit 1; }
 
 # SIGN-OFF
 # Every column bench needs the co-simulation build, so these calls build it first.
@@ -83,7 +104,7 @@ offset-samples: cosim
 
 # The power bench averages the sequencer's current over a window of each phase. This runs the whole
 # conversion that those windows stand for.
-logic-conversion:
+logic-conversion: flow
 	$(SIGNOFF) sim signoff/extra/logic_conversion.toml logic_conversion --corner tt --samples 0 -j 1 \
 		--out build/logic-conversion
 
@@ -112,5 +133,5 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo build/gds build/crossings build/crossings.*.log build/offset-samples \
+	rm -rf build/cosim build/logic build/demo build/gds build/flow build/crossings build/crossings.*.log build/offset-samples \
 		build/logic-conversion
