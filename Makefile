@@ -20,7 +20,7 @@ help:
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
-	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 30 min)'
+	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 35 min)'
 	@echo 'make test               unit tests of the scripts and the replica sizes, the sequencer testbench, the logic bench around the model and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'

@@ -128,6 +128,7 @@ def with_junctions(kit_text, where="kit cells"):
             raise PowerError(f"{where}: {fields[0]} already has junction areas")
         if "w" not in settings:
             raise PowerError(f"{where}: {fields[0]} has no width")
+        # The kit's w=650000u reads as 0.65, in the micron units of the project's own w and ad.
         width = spice_value(settings["w"], f"{where}: {fields[0]}")
         if width <= 0:
             raise PowerError(f"{where}: {fields[0]} has width {width:.6g}")
