@@ -586,6 +586,61 @@ def powerdown_figures(folder):
     ]
 
 
+def loads_figures(folder):
+    log = RunLog(folder)
+    charges = log.series("charge_")
+    sources = log.series("source_")
+    settles = log.series("settle_")
+    if not len(charges) == len(sources) == 2:
+        raise FigureError(f"{log.path}: {len(charges)} charges and {len(sources)} source levels, expected 2 each")
+    span = sources[1] - sources[0]
+    if span <= 0:
+        raise FigureError(f"{log.path}: source_2 {sources[1]:.6g} V is not above source_1 {sources[0]:.6g} V")
+    for index, settle in enumerate(settles, 1):
+        if settle <= 0:
+            raise FigureError(f"{log.path}: settle_{index} = {settle:.6g} s is not positive")
+
+    # A source's current is negative while it delivers charge.
+    column_load = -(charges[1] - charges[0]) / span
+    ramp_load = log.value("ramp_load_f")
+    for name, load in (("column", column_load), ("ramp", ramp_load)):
+        if load <= 0:
+            raise FigureError(f"{log.path}: the {name} load {load:.6g} F is not positive")
+    return [
+        ("column_load_ff", 1e15 * column_load),
+        ("ramp_load_ff", 1e15 * ramp_load),
+        ("vin_settle_ns", 1e9 * max(settles)),
+    ]
+
+
+BOLTZMANN = 1.380649e-23
+KELVIN_AT_0C = 273.15
+
+
+def noise_figures(folder):
+    log = RunLog(folder)
+    gain = log.value("gain_low")
+    if gain <= 0:
+        raise FigureError(f"{log.path}: gain_low {gain:.6g} is not positive")
+    hold = log.value("hold_f")
+    if hold <= 0:
+        raise FigureError(f"{log.path}: hold_f {hold:.6g} F is not positive")
+    kelvin = log.value("temperature_c") + KELVIN_AT_0C
+    if kelvin <= 0:
+        raise FigureError(f"{log.path}: temperature_c is below absolute zero")
+
+    # Each hold capacitor keeps kT/C when its switch opens and moves its gate through Cos,
+    # so it reaches the column divided by C/Cos. The two sides are uncorrelated.
+    sampled = math.sqrt(2 * BOLTZMANN * kelvin / hold) * log.value("cos_ratio")
+    amplifier = log.value("output_noise_v") / gain
+    return [
+        ("input_noise_uv", 1e6 * amplifier),
+        ("input_noise_wide_uv", 1e6 * log.value("output_noise_wide_v") / gain),
+        ("az_sampled_uv", 1e6 * sampled),
+        ("total_noise_uv", 1e6 * math.hypot(amplifier, sampled)),
+    ]
+
+
 BENCHES = {
     "convert": convert_figures,
     "levels": levels_figures,
@@ -595,6 +650,8 @@ BENCHES = {
     "delay": delay_figures,
     "power": power_figures,
     "powerdown": powerdown_figures,
+    "loads": loads_figures,
+    "noise": noise_figures,
 }
 
 

@@ -551,6 +551,63 @@ class PowerTest(FigureCase):
                    "not a finite number")
 
 
+def loads_log(charges, sources, settles, ramp_load=3.0e-13):
+    values = {"ramp_load_f": ramp_load}
+    for index, (charge, source, settle) in enumerate(zip(charges, sources, settles), 1):
+        values.update({f"charge_{index}": charge, f"source_{index}": source, f"settle_{index}": settle})
+    return log_text(values)
+
+
+class LoadsTest(FigureCase):
+    def test_known_loads_both_orders(self):
+        # 400 fF over 1 V: the source delivers 0.2 pC more at the higher level, with 0.05 pC of injection.
+        for settles in ([60e-9, 75e-9], [75e-9, 60e-9]):
+            with self.subTest(settles=settles):
+                log = loads_log([-0.15e-12 + 0.2e-12, -0.15e-12 - 0.2e-12], [0.2, 1.2], settles)
+                figures = self.figures("loads", {"run.log": log})
+                self.assertFigures(figures, {"column_load_ff": 400, "ramp_load_ff": 300, "vin_settle_ns": 75})
+
+    def test_bad_loads(self):
+        self.fails("loads", {"run.log": loads_log([0.05e-12, -0.35e-12], [1.2, 0.2], [6e-8, 7e-8])},
+                   "not above")
+        self.fails("loads", {"run.log": loads_log([-0.35e-12, 0.05e-12], [0.2, 1.2], [6e-8, 7e-8])},
+                   "column load")
+        self.fails("loads", {"run.log": loads_log([0.05e-12, -0.35e-12], [0.2, 1.2], [6e-8, 7e-8], -1e-13)},
+                   "ramp load")
+        self.fails("loads", {"run.log": loads_log([0.05e-12], [0.2], [6e-8])}, "expected 2")
+        self.fails("loads", {"run.log": loads_log([0.05e-12, -0.35e-12], [0.2, 1.2], [6e-8, 7e-8])
+                             .replace("settle_2 = 7.0000000000e-08", "settle_2 = failed")}, "settle_2 failed")
+        self.fails("loads", {"run.log": loads_log([0.05e-12, -0.35e-12], [0.2, 1.2], [6e-8, -7e-8])},
+                   "not positive")
+
+
+def noise_log(**changes):
+    values = {"gain_low": 5.0, "hold_f": 1e-12, "cos_ratio": 0.25, "temperature_c": 27.0,
+              "output_noise_v": 2e-3, "output_noise_wide_v": 3e-3}
+    values.update(changes)
+    return log_text(values)
+
+
+class NoiseTest(FigureCase):
+    def test_known_noise(self):
+        # kT/C of 1 pF at 300.15 K is 64.4 uV; two sides through Cos/C = 1/4 give 22.76 uV.
+        figures = self.figures("noise", {"run.log": noise_log()})
+        self.assertFigures(figures, {"input_noise_uv": 400, "input_noise_wide_uv": 600,
+                                     "az_sampled_uv": 22.7597, "total_noise_uv": math.hypot(400, 22.7597)},
+                           places=3)
+
+    def test_temperature_and_capacitor_scale(self):
+        hot = self.figures("noise", {"run.log": noise_log(temperature_c=85.0, hold_f=0.5e-12)})
+        self.assertAlmostEqual(hot["az_sampled_uv"], 22.7597 * math.sqrt(2 * 358.15 / 300.15), places=3)
+
+    def test_bad_noise(self):
+        self.fails("noise", {"run.log": noise_log(gain_low=-5.0)}, "gain_low")
+        self.fails("noise", {"run.log": noise_log(hold_f=0.0)}, "hold_f")
+        self.fails("noise", {"run.log": noise_log(temperature_c=-300.0)}, "absolute zero")
+        self.fails("noise", {"run.log": noise_log(output_noise_v="garbage")}, "output_noise_v")
+        self.fails("noise", {"run.log": noise_log().replace("cos_ratio", "ratio")}, "cos_ratio")
+
+
 def powerdown_log(clamps, currents_ua=None, window_s=1e-6):
     if currents_ua is None:
         currents_ua = [0.21 + 0.5 * math.exp(-index / 2) for index in range(20)]
