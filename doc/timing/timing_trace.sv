@@ -1,0 +1,60 @@
+// Control trace of one wake-up and one conversion, for the datasheet's timing diagram.
+
+`timescale 1ns / 1ps
+
+module timing_trace;
+
+    localparam int PERIOD      = 20;
+    localparam int CROSS_EDGE  = 67 + 128;   // ramp crossing of a mid-scale column
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       pd = 1'b1;
+    logic       start = 1'b0;
+    logic       cmp = 1'b0;
+    logic [7:0] code;
+    logic       valid, ready, latch_clk;
+    logic       bias_en, bias_en_n, preset, preset_n, plate_az, plate_az_n;
+    logic       plate_sig, plate_sig_n, hold_pre, hold_pre_n, hold_ref_az, hold_ref_az_n;
+    logic       loop_closed, loop_closed_n;
+
+    sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int edge_count = -1;     // rising edges since pd was first sampled low
+    bit tracing = 1'b0;
+
+    always @(posedge clk) begin
+        edge_count <= edge_count + 1;
+        #2 if (tracing) $display("%0d %b %b %b %b %b %b %b %b %b %b %b %0d",
+                    edge_count, pd, start, ready, bias_en, preset, loop_closed, plate_az, plate_sig,
+                    dut.ramp_phase, cmp, valid, code);
+    end
+
+    initial begin
+        $display("edge pd start ready bias_en preset loop_closed plate_az plate_sig ramp_phase cmp valid code");
+
+        // WAKE-UP
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk);
+        edge_count = -4;
+        tracing = 1'b1;
+        repeat (3) @(negedge clk);
+        pd = 1'b0;
+
+        // ONE CONVERSION
+        wait (ready);
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (CROSS_EDGE + 3) @(posedge clk);
+        #3 cmp = 1'b1;
+        repeat (140) @(posedge clk);
+        #3 cmp = 1'b0;
+        $finish;
+    end
+
+endmodule
