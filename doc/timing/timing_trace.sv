@@ -7,18 +7,19 @@ module timing_trace;
     localparam int PERIOD      = 20;
     localparam int CROSS_EDGE  = 67 + 128;   // ramp crossing of a mid-scale column
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       pd = 1'b1;
-    logic       start = 1'b0;
-    logic       cmp = 1'b0;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic pd = 1'b1;
+    logic start = 1'b0;
+    logic cmp = 1'b0;
     logic [7:0] code;
-    logic       valid, ready, latch_clk;
-    logic       bias_en, bias_en_n, preset, preset_n, plate_az, plate_az_n;
-    logic       plate_sig, plate_sig_n, hold_pre, hold_pre_n, hold_ref_az, hold_ref_az_n;
-    logic       loop_closed, loop_closed_n;
+    logic valid, ready, bias_en, preset, plate_az, plate_sig, loop_closed;
 
-    sequencer dut (.*);
+    sequencer dut (
+        .clk, .rst_n, .pd, .start, .cmp, .code, .valid, .ready, .bias_en, .preset, .plate_az, .plate_sig,
+        .loop_closed, .bias_en_n(), .preset_n(), .plate_az_n(), .plate_sig_n(), .hold_pre(), .hold_pre_n(),
+        .hold_ref_az(), .hold_ref_az_n(), .loop_closed_n(), .latch_clk()
+    );
 
     always #(PERIOD / 2) clk = ~clk;
 
