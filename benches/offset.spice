@@ -14,15 +14,10 @@ Xcmp vdd vss vin ramp vpre vaz nbias pbias bias_en bias_en_n preset_n plate_az p
 + latch_clk cmp comparator
 
 * SLOW RAMP
-* The ramp runs at its conversion slope to level - window, then at slow_slope (V/s) up to
-* level + window. o3 lags the static transfer by about 60 ns at tt, so 1 mV/us leaves 0.06 mV
-* of error on the residuals and 20 mV/us leaves about 1.2 mV on the raw offset. The raw window
-* is +/-100 mV because the raw offset of one tt sample in 30 lay beyond 40 mV.
-.param t_window = {t_ramp + abs(level - window - 20m)/ramp_slope}
-.param t_window_end = {t_window + 2*window/slow_slope}
-.csparam window_start = {t_window}
-.csparam window_stop = {t_window_end}
-Vramp ramp_src 0 pwl(0 20m {t_ramp} 20m {t_window} {level - window} {t_window_end} {level + window})
+* o3 lags the static transfer by about 60 ns at tt, so 1 mV/us leaves 0.06 mV of error on the
+* residuals and 20 mV/us leaves about 1.2 mV on the raw offset. The raw window is +/-100 mV because
+* the raw offset of one tt sample in 30 lay beyond 40 mV.
+.include include/slow_ramp.spice
 
 .control
 set num_threads=1
