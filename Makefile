@@ -10,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim layout sim signoff crossings offset-samples test test-python test-logic demo clean
+.PHONY: help cosim layout sim signoff model crossings offset-samples test test-python test-logic demo clean
 
 # HELP
 help:
@@ -18,9 +18,10 @@ help:
 	@echo 'make demo VIN=0.5       both conversions at VIN volts, from 0 to VDD ($(TT_VDD) V at tt)'
 	@echo 'make sim BENCH=levels   one bench at CORNER (default tt) without mismatch samples'
 	@echo 'make signoff            signoff run on $(CONFIG), every bench at the corners its rows name'
+	@echo 'make model              the model bench at tt and 1.4 V: characterisation, then every code in Icarus (about 4 min)'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
-	@echo 'make test               unit tests of the figure scripts and the replica sizes, the sequencer testbench and the reset test'
+	@echo 'make test               unit tests of the figure and model scripts, the model in Icarus, the replica sizes, the sequencer testbench and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
 	@echo 'make clean              remove the co-simulation, layout, test, demo, crossings and offset-sample builds'
@@ -64,6 +65,9 @@ sim: cosim
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+model: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j $(JOBS)
 
 # OUTSIDE CI
 # Each bench gets its own run folder, so the results of one do not empty another's.

@@ -616,13 +616,18 @@ def main(arguments):
         print(f"figures.py {bench}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
+    return report(f"figures.py {bench}", lambda: BENCHES[bench](Path(folder)))
+
+
+def report(caller, compute):
+    """Print the figures that compute returns as name = value, or the reason that it failed."""
     try:
-        figures = BENCHES[bench](Path(folder))
+        figures = compute()
         for name, value in figures:
             if not math.isfinite(value):
                 raise FigureError(f"{name} is not a finite number")
     except FigureError as error:
-        print(f"figures.py {bench}: {error}", file=sys.stderr)
+        print(f"{caller}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
