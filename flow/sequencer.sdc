@@ -30,9 +30,9 @@ set_max_delay -ignore_clock_latency -from [get_ports rst_n] [expr 0.5 * $period]
 set_false_path -hold -from [get_ports rst_n]
 
 # OUTPUTS
-# OpenSTA infers no clock gating check at the AND gate that drives latch_clk, because its output
-# leaves the macro. Its enable comes from the gate latch, which is shut while clk is high, and the
-# output delay below bounds the enable's path to the port.
+# OpenSTA infers no clock gating check at the AND gate that drives latch_clk, whose output leaves
+# the macro. Its enable comes from the gate latch, which is shut while clk is high, and the output
+# delay below bounds the enable's path to the port.
 set_output_delay -clock clk -max [expr 0.2 * $period] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
