@@ -13,8 +13,9 @@ set_timing_derate -late 1.05
 set_input_delay -clock clk -max [expr 0.2 * $period] [get_ports {pd start}]
 set_input_delay -clock clk -min 0.0 [get_ports {pd start}]
 
-# cmp comes from the comparator's latch, which latch_clk clocks on the same rising edge. Its
-# budget of half a period covers latch_clk's path out, the control buffer and the latch itself.
+# cmp comes from the comparator's latch, which latch_clk clocks on the rising edge before the one
+# that samples cmp. Its budget of half a period covers latch_clk's path out, the control buffer and
+# the latch itself.
 set_input_delay -clock clk -max [expr 0.5 * $period] [get_ports cmp]
 set_input_delay -clock clk -min 0.0 [get_ports cmp]
 
