@@ -7,6 +7,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("model", ROOT / "scripts" / "model.py")
@@ -151,6 +152,39 @@ class WakeTest(FolderCase):
         path.write_text(path.read_text().replace("v(xadc.vaz)", "v(xadc.vazz)"))
         with self.assertRaisesRegex(FigureError, "no column xadc.vaz"):
             model.wake_time(Table(path), 1.4)
+
+
+class ParameterFileTest(FolderCase):
+    def characterise(self, supply=SUPPLY):
+        offsets = [(centre(0), 0.0008), (centre(253), -0.0006)]
+        levels = [level for level, _ in offsets]
+        self.log(offset_values(offsets), "offset")
+        self.log(delay_values(levels, [38e-9, 30e-9]), "delay")
+        self.log({"supply": supply, "logic_supply": 1.4}, "wakeup")
+        constants = {"nbias": 20e-9, "pbias": 30e-9, "vpre": 150e-9, "vaz": 100e-9, "vtrip": 40e-9}
+        bias_table(self.folder / "wakeup", constants)
+        corner = SimpleNamespace(folder=self.folder, name="tt", supply=SUPPLY)
+        folders = {name: self.folder / name for name in ("offset", "delay", "wakeup")}
+        return model.characterise(corner, folders)
+
+    def test_figures_and_file(self):
+        path, figures = self.characterise()
+        figures = dict(figures)
+        self.assertAlmostEqual(figures["offset_1_mv"], 0.8)
+        self.assertAlmostEqual(figures["offset_2_mv"], -0.6)
+        self.assertAlmostEqual(figures["delay_1_ns"], 38 - 0.8 / (LSB * 1e3) * 20, places=6)
+        self.assertAlmostEqual(figures["delay_2_ns"], 30 + 0.6 / (LSB * 1e3) * 20, places=6)
+        self.assertAlmostEqual(figures["wake_us"], 0.15 * math.log(0.4 / 1e-3), delta=0.002)
+        lines = path.read_text().splitlines()
+        self.assertEqual([line.split()[0] for line in lines[1:]], ["wake_s"] + ["offset"] * 2 + ["delay"] * 2)
+
+        # the model reads what was written, and its delays of 1.6 to 1.75 clocks read k + 1 at the centres
+        codes = model.run_model(self.folder, path, [centre(5), centre(128)], SUPPLY)
+        self.assertEqual(codes, [6, 129])
+
+    def test_other_supply(self):
+        with self.assertRaisesRegex(FigureError, "not SIGNOFF_VDD"):
+            self.characterise(supply=1.5)
 
 
 # CODES TO FIGURES
