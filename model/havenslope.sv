@@ -1,4 +1,4 @@
-// Real-number model of the havenslope column, with the sequencer around a comparator of measured offset, delay and wake-up.
+// Real-number model of the havenslope column, with the sequencer around a measured comparator.
 
 `timescale 1ns / 1ps
 

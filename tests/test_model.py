@@ -101,11 +101,11 @@ class CharacterisationTest(FolderCase):
             "1 delay levels against 2": delay_values(levels[:1], [30e-9]),
             "not positive": delay_values(levels, [30e-9, 1e-9]),
         }
-        offset_values_ = [(levels[0], 0.001), (levels[1], 0.001)]
+        measured = [(levels[0], 0.001), (levels[1], 0.001)]
         for fragment, values in delay_cases.items():
             with self.subTest(fragment):
                 with self.assertRaisesRegex(FigureError, fragment):
-                    model.read_delays(self.log(values, "delay"), offset_values_)
+                    model.read_delays(self.log(values, "delay"), measured)
 
 
 # WAKE-UP
