@@ -231,10 +231,12 @@ module havenslope (
             guessed <= 1'b0;
     end
 
-    always @(posedge valid or negedge rst_n) begin
+    // Cleared on clock edges in reset as well, like the sequencer's registers, because a reset held
+    // low from power-up has no falling edge.
+    always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             code_guessed <= 1'b0;
-        else
+        else if (sequencer.valid_d && !valid)
             code_guessed <= guessed;
     end
 
