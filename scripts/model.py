@@ -300,9 +300,9 @@ def linearity(transitions):
     return max(map(abs, inl)), max(map(abs, dnl))
 
 
-def transfer_figures(levels, centres, codes, convert):
+def transfer_figures(centres, codes, transitions):
     errors, offset, worst = centre_errors([codes[index] for index in centres])
-    inl, dnl = linearity(transition_levels(transition_brackets(levels, codes), convert))
+    inl, dnl = linearity(transitions)
     worst_code = max(range(CODE_COUNT), key=lambda code: abs(errors[code] - offset))
     return [
         ("max_error_lsb", worst),
@@ -327,7 +327,10 @@ def model_bench(corner):
     codes = convert(levels)
     (corner.folder / "transfer.txt").write_text(
         "level code\n" + "".join(f"{level:.9f} {code}\n" for level, code in zip(levels, codes)))
-    return transfer_figures(levels, centres, codes, convert) + figures
+    transitions = transition_levels(transition_brackets(levels, codes), convert)
+    (corner.folder / "transitions.txt").write_text(
+        "code level\n" + "".join(f"{code} {level:.9f}\n" for code, level in enumerate(transitions, 1)))
+    return transfer_figures(centres, codes, transitions) + figures
 
 
 def agreement_bench(corner):

@@ -17,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, RunLog  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "ff_hot_low_highrc", "fs_hot_low", "sf_cold_low")
+MODEL_VDD = 1.4
+MODEL_RUN = "{corner}_dvdd_1.4_vdd_1.4"  # the model rows run at 1.4 V
 DELAY_CODES = (0, 64, 128, 192, 253)  # the delay bench's levels, as code centres
 RESIDUAL_ROWS = (("residual_low", "20 mV"), ("residual_mid", "mid-scale"), ("residual_high", "VDD - 20 mV"))
 RESIDUAL_LIMIT_MV = 3
@@ -68,6 +70,66 @@ def plot_delay(folder, out):
     plt.close(figure)
 
 
+def read_columns(path, names):
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}") from None
+    if lines[0].split() != list(names):
+        raise FigureError(f"{path}: header {lines[0]!r}, expected {' '.join(names)}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise FigureError(f"{path}: no rows, or a row without {len(names)} fields")
+    return [[float(field) for field in column] for column in zip(*rows)]
+
+
+def plot_transfer(folder, out):
+    run = folder / "model" / MODEL_RUN.format(corner="tt")
+    levels, codes = read_columns(run / "transfer.txt", ("level", "code"))
+    transition_codes, transitions = read_columns(run / "transitions.txt", ("code", "level"))
+    lsb = (MODEL_VDD - 0.040) / 256
+    width = (transitions[-1] - transitions[0]) / (len(transitions) - 1)
+    inl = [(level - transitions[0]) / width - index for index, level in enumerate(transitions)]
+    dnl = [(upper - lower) / width - 1 for lower, upper in zip(transitions, transitions[1:])]
+
+    figure, (transfer, linearity) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    transfer.step([1000 * level for level in levels], codes, where="post", linewidth=1)
+    transfer.plot([20, 1000 * (MODEL_VDD - 0.020)], [0, 256], color="grey", linestyle=":", linewidth=1)
+    transfer.set_xlabel("column voltage (mV)")
+    transfer.set_ylabel("code")
+    transfer.set_title("Transfer at tt, 1.4 V (model)", fontsize=10)
+    linearity.plot(transition_codes, inl, linewidth=1, label="INL")
+    linearity.plot(transition_codes[1:], dnl, linewidth=1, label="DNL")
+    linearity.set_xlabel("code transition")
+    linearity.set_ylabel("LSB (endpoint fit)")
+    linearity.set_title(f"INL and DNL, LSB = {1000 * lsb:.2f} mV (model)", fontsize=10)
+    linearity.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png", metadata={"Description": NOTE})
+    plt.close(figure)
+
+
+def plot_model_offset(folder, out):
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    for corner in CORNERS:
+        path = folder / "model" / MODEL_RUN.format(corner=corner) / "command.log"
+        try:
+            printed = dict(line.split(" = ") for line in path.read_text().splitlines() if " = " in line)
+        except OSError as error:
+            raise FigureError(f"cannot read {path}: {error.strerror}") from None
+        names = [f"offset_{index}_mv" for index in range(1, len(DELAY_CODES) + 1)]
+        if any(name not in printed for name in names):
+            raise FigureError(f"{path}: offset_1_mv to offset_{len(DELAY_CODES)}_mv not all printed")
+        axes.plot(DELAY_CODES, [float(printed[name]) for name in names], "o-", label=corner)
+    axes.set_xlabel("input level (code centre)")
+    axes.set_ylabel("offset after auto-zero (mV)")
+    axes.set_title("Offset against level at 1.4 V, nominal device", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "offset_level.png", metadata={"Description": NOTE})
+    plt.close(figure)
+
+
 def main(arguments):
     if len(arguments) != 2:
         print(__doc__.strip(), file=sys.stderr)
@@ -77,6 +139,8 @@ def main(arguments):
     try:
         plot_residuals(read_values(folder), out)
         plot_delay(folder, out)
+        plot_transfer(folder, out)
+        plot_model_offset(folder, out)
     except FigureError as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
