@@ -54,20 +54,27 @@ def plot_residuals(values, out):
     plt.close(figure)
 
 
-def plot_delay(folder, out):
+def plot_levels(series, ylabel, title, path):
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    for corner, values in series.items():
+        axes.plot(DELAY_CODES, values, "o-", label=corner)
+    axes.set_xlabel("input level (code centre)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": NOTE})
+    plt.close(figure)
+
+
+def plot_delay(folder, out):
+    series = {}
     for corner in CORNERS:
         delays = RunLog(folder / "delay" / corner).series("delay_")
         if len(delays) != len(DELAY_CODES):
             raise FigureError(f"delay at {corner}: {len(delays)} values, expected {len(DELAY_CODES)}")
-        axes.plot(DELAY_CODES, [delay * 1e9 for delay in delays], "o-", label=corner)
-    axes.set_xlabel("input level (code centre)")
-    axes.set_ylabel("comparator delay (ns)")
-    axes.set_title("Delay at the ramp's slope", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "delay.png", metadata={"Description": NOTE})
-    plt.close(figure)
+        series[corner] = [delay * 1e9 for delay in delays]
+    plot_levels(series, "comparator delay (ns)", "Delay at the ramp's slope", out / "delay.png")
 
 
 def read_columns(path, names):
@@ -110,24 +117,19 @@ def plot_transfer(folder, out):
 
 
 def plot_model_offset(folder, out):
-    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    series = {}
+    names = [f"offset_{index}_mv" for index in range(1, len(DELAY_CODES) + 1)]
     for corner in CORNERS:
         path = folder / "model" / MODEL_RUN.format(corner=corner) / "command.log"
         try:
             printed = dict(line.split(" = ") for line in path.read_text().splitlines() if " = " in line)
         except OSError as error:
             raise FigureError(f"cannot read {path}: {error.strerror}") from None
-        names = [f"offset_{index}_mv" for index in range(1, len(DELAY_CODES) + 1)]
         if any(name not in printed for name in names):
             raise FigureError(f"{path}: offset_1_mv to offset_{len(DELAY_CODES)}_mv not all printed")
-        axes.plot(DELAY_CODES, [float(printed[name]) for name in names], "o-", label=corner)
-    axes.set_xlabel("input level (code centre)")
-    axes.set_ylabel("offset after auto-zero (mV)")
-    axes.set_title("Offset against level at 1.4 V, nominal device", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "offset_level.png", metadata={"Description": NOTE})
-    plt.close(figure)
+        series[corner] = [float(printed[name]) for name in names]
+    plot_levels(series, "offset after auto-zero (mV)", "Offset against level at 1.4 V, nominal device",
+                out / "offset_level.png")
 
 
 def main(arguments):
