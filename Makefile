@@ -10,7 +10,7 @@ CONFIG := signoff/havenslope.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: help cosim layout flow sim signoff model crossings offset-samples test test-python test-logic demo clean
+.PHONY: help cosim layout flow sim signoff model crossings offset-samples logic-conversion test test-python test-logic demo clean
 
 # HELP
 help:
@@ -21,11 +21,12 @@ help:
 	@echo 'make model              the model bench at tt and 1.4 V: characterisation, then every code in Icarus (about 4 min)'
 	@echo 'make crossings          the short benches at the crossings of signoff/extra/crossings.toml (about 13 min with JOBS=4)'
 	@echo 'make offset-samples     the offset bench with 30 mismatch samples at tt and fast_hot (about 33 min with JOBS=4)'
+	@echo 'make logic-conversion   one whole conversion of the routed sequencer on transistors at tt (about 30 min)'
 	@echo 'make test               unit tests of the scripts, the model in Icarus, the replica sizes, the sequencer testbench, the logic bench around the model and the reset test'
 	@echo 'make cosim              the sequencer for d_cosim, build/cosim/sequencer.vvp (the targets above build it)'
 	@echo 'make layout             the drawn preamp, build/gds/preamp.gds'
 	@echo 'make flow               the sequencer through the OpenROAD flow into build/flow, and its netlist build/flow/sequencer.cdl'
-	@echo 'make clean              remove the co-simulation, layout, flow, test, demo, crossings and offset-sample builds'
+	@echo 'make clean              remove the co-simulation, layout, flow, test, demo, crossings, offset-sample and whole-conversion builds'
 
 # CO-SIMULATION
 cosim: build/cosim/sequencer.vvp
@@ -105,6 +106,12 @@ crossings: cosim
 offset-samples: cosim
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,fast_hot --samples 30 -j $(JOBS) --out build/offset-samples
 
+# The power bench averages the sequencer's current over a window of each phase. This runs the whole
+# conversion that those windows stand for.
+logic-conversion: flow
+	$(SIGNOFF) sim signoff/extra/logic_conversion.toml logic_conversion --corner tt --samples 0 -j 1 \
+		--out build/logic-conversion
+
 # DEMO
 TT_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('signoff/havenslope.limits.toml', 'rb'))['corner']; print(next(corner['vdd'] for corner in corners if corner['name'] == 'tt'))")
 DEMO_AT = $(if $(VIN),--at level_1=$(VIN) --at level_2=$(VIN))
@@ -130,4 +137,5 @@ demo: cosim
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/demo build/gds build/flow build/crossings build/crossings.*.log build/offset-samples
+	rm -rf build/cosim build/logic build/demo build/gds build/flow build/crossings build/crossings.*.log build/offset-samples \
+		build/logic-conversion
