@@ -415,3 +415,73 @@ samples at tt and at fast_hot, with the preamp extracted. Every residual lies wi
 The nominal residual at VDD - 20 mV was 2.6 mV at tt and 2.0 mV at fast_hot with the first cut's sizes. The residuals
 now fall by about 2 mV from 20 mV to VDD - 20 mV at every corner, a slope whose cause we have not isolated. It is
 0.4 LSB over the whole range.
+
+Model crossing between input samples
+------------------------------------
+
+The model reads vin and ramp only when one of them changes, and takes them as straight lines between samples, so that
+the crossing time can be interpolated. Where the ramp starts, the last sample could be many clocks old, because a flat
+input sends no event, and the first ramp step then placed the crossing early and moved the 0 to 1 transition. Every
+clock edge is now a sample as well, since the ramp's corners lie on clock edges. A second miss came from a 20 ns ramp
+step in the model's testbench, whose falling-edge samples saw a stale staircase value and read codes one high within
+0.02 LSB of a transition. The ramp step must divide 10 ns, and the testbench refuses any other.
+
+Model code after a reset held from power-up
+-------------------------------------------
+
+The model drives its code unknown after a conversion that latched an unknown decision, and cleared that mark only on
+a falling edge of rst_n. A reset held low from time zero has no falling edge, so the logic bench read an unknown code,
+valid and ready during reset (two failures). The mark is now cleared on clock edges in reset too, like the sequencer's
+registers, and the logic bench reads 0 failures.
+
+Model fault that the codes did not show
+---------------------------------------
+
+The model fault must move a model figure. Inverter 2's starving nfet typed 0.8 instead of 8 raised the delay only from
+35.8 to 45.4 ns at tt and 1.4 V, every code centre still read k + 1 and model_codes held, so it was not caught.
+Inverter 1's wire load typed 3p instead of 3f slowed the auto-zero and moved the offsets by 3 to 4 mV, and at the top
+level o3 did not fall within the delay deck's 800 ns, so the bench stopped without a number. The delay deck now runs
+2 us past the crossing, and the planted fault is the same typo on inverter 2's output load, outside the loop: 557 ns
+of delay at tt, and model.max_error_lsb of 25.5 LSB at tt and 26.9 LSB at slow_cold. With that much delay 0 V already
+reads code 18, so the transitions of codes 1 to 18 lie below the input range and the linearity search stopped with an
+error. A transition beyond the range is now placed at its end (a code of zero width), so the bench prints its figures
+and model_codes fails with a number.
+
+Icarus traps met in the model
+-----------------------------
+
+- A ``case`` on a string compiles in Icarus 13 but fails at run time, so the parameter reader uses an if/else chain.
+- A function with queue arguments crashes vvp, so the offset and delay tables are fixed arrays of 64 points.
+- A queue literal that holds a localparam aborts elaboration, so the logic bench fills its queue from an array.
+- ``table`` is a keyword (user-defined primitives) and cannot name an argument.
+
+Clock gate and reset in the flow
+--------------------------------
+
+OpenSTA infers no clock-gating check at the AND gate that drives latch_clk, because its output leaves the macro, and
+an explicit data check from the gate's clock pin picked the wrong edges (-11 ns against the rising edge before the
+launch). We rely instead on the gate latch, which is shut while clk is high, its own D check and latch_clk's output
+delay, and the SDC says so. rst_n without an input delay left check_setup with an unconstrained input, so it has a zero
+input delay beside its max delay and its hold false path. No hold or removal check from rst_n is timed, which is true
+because only bias_en and bias_en_n change on the first edge after release.
+
+Gate netlist run time and junctions
+-----------------------------------
+
+The routed sequencer's transistor run took twice as long as expected, because this ngspice build uses its sparse
+solver unless a deck sets ``.options klu``. A 600 ns probe took 264 s of analysis without KLU and 110 s with it, and
+the gate deck now sets it. The run still cannot be shorter than 6.7 us (128 wake-up clocks, then 198 steps to the
+capture of a mid-scale code), which takes 24 to 29 minutes at tt, so the power bench is the longest bench in CI. A
+looser reltol (2e-3) and trtol (14) saved only 6 % and moved the current by 1.7 %, so they are not used. The kit's
+cell SPICE has no junction areas. Adding them from each width (0.29 um of contacted diffusion a side) raised the
+current by 14 %, and it reads a little high because diffusion that two devices share is counted twice.
+
+Margin of the model's code error
+--------------------------------
+
+model.max_error_lsb reads 255/256 LSB at five of the six corners. Every code centre there reads k + 1, because the
+comparator decides 1.6 to 2.3 clocks after the crossing, while code 255 saturates at 255, so its error lies a whole
+LSB from the mean. The limit of 1 LSB is met by 1/256 LSB. A level-dependent delay of about 4 ns more at
+ff_hot_low_highrc or fs_hot_low would move part of the range to k + 2 and fail the row. We keep the sequencer's
+latency as it is, because the transistor rows (levels, convert, wakeup) hold with it at every corner, and a change
+of latency would move the common offset of every bench.

@@ -6,11 +6,12 @@ has a floating-gate nfet_01v8_lvt input pair whose offset is cancelled capacitiv
 preset, then a loop from the first gain stage's output onto a hold capacitor stores the correction on each gate
 through a small coupling capacitor. A SystemVerilog sequencer runs wake-up, auto-zero, the ramp count and the latch.
 
-Every analog block is a transistor circuit on the sky130A kit and the sequencer is RTL simulated inside ngspice. The
-comparator core (the preamp) is drawn by a klayout.db script, checked in KLayout and Magic, and every column bench
-simulates its extracted netlist. The column holds its rows at the three corners of the specification and at the
-crossings of its ranges that we run. The model, the logic bench and the logic flow are not built yet;
-`signoff/pending` lists each open part.
+Every analog block is a transistor circuit on the sky130A kit, and the sequencer is RTL that runs inside ngspice
+through d_cosim. The comparator core (the preamp) is drawn by a klayout.db script, checked in KLayout and Magic, and
+every column bench simulates its extracted netlist. A real-number model (model/havenslope.sv) runs the same sequencer
+around a comparator whose offset, delay and wake-up are characterised on transistors at each corner, and converts
+every code. The sequencer goes through the kit's stock OpenROAD flow, and its routed gate netlist runs on transistors
+for the logic current. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -59,85 +60,112 @@ A conversion takes 328 clocks (6.56 us): one clock to sample start, 8 of preset,
 
 ## Results
 
-"whole run" is `signoff run signoff/havenslope.toml` of 2026-12-25 on commit 8bf281f, whose circuits, benches and
-rows are those of this tree, and "core run" is `signoff run signoff/preamp.toml` of the same day. Both simulate the
-preamp from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and
-estimated wire loads. signoff labels the whole run's rows "on the schematic" because of those other blocks; the run
-folders' cells.spice says "preamp, extracted by Magic". The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and
-cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). No figure is from the model yet.
-`.ci/run` in a fresh clone of commit 04d063e on 2026-12-25 gave the same figures in both configurations to the
-printed digit, in 17.9 minutes of wall time and 121 CPU minutes on 8 cores. `signoff/pending` lists every open row
-with its reason.
+"whole run" is `signoff run signoff/havenslope.toml` of 2026-12-25 on commit 2faf9eb, whose circuits, benches, model,
+RTL and rows are those of this tree, and "core run" is `signoff run signoff/preamp.toml` of the same day. Both simulate
+the preamp from its extracted layout (capacitance only) and every other analog block from its schematic, with junction
+areas and estimated wire loads. signoff labels the whole run's rows "on the schematic" because of those other blocks;
+the run folders' cells.spice says "preamp, extracted by Magic". The model rows run every corner at vdd = dvdd = 1.4 V.
+The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low
+(sf, 0 C, 1.4 V). The whole run said SIGNOFF PASS in 51 minutes of wall time on 8 cores (41 for the rows, 10 for the
+planted faults), and so did the core run. `signoff/pending` is empty.
 
-| row | figure | limit | corner | value | run |
+| row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
-| convert_error | convert.max_abs_error_lsb | at most 4 LSB | tt | 1.00 LSB (codes 65 and 193 for 64 and 192), met | whole run |
-| convert_valid | convert.valid_edges | 2 | tt | 2, met | whole run |
-| levels_error | levels.max_error_lsb | at most 1 LSB | tt, slow_cold, fast_hot and the crossings | 0.0007 LSB at the first five, 0.60 LSB at sf_cold_low, met | whole run |
-| levels_offset | levels.common_offset_lsb | within 3 LSB | the same | +1.00 LSB at the first five, +0.40 LSB at sf_cold_low, met | whole run |
-| residual_low | offset.residual_low_mv | within 3 mV, 30 samples | slow_cold | -0.03 to 1.45 mV, met | whole run |
-| residual_mid | offset.residual_mid_mv | within 3 mV, 30 samples | slow_cold | -0.34 to 0.35 mV, met | whole run |
-| residual_high | offset.residual_high_mv | within 3 mV, 30 samples | slow_cold | -1.33 to 0.00 mV, met | whole run |
-| raw_offset (stretch) | offset.raw_offset_mv | printed | slow_cold | -27.4 to 21.1 mV | whole run |
-| loop_margin | azloop.phase_margin_deg | at least 50 degrees | tt / slow_cold / fast_hot | 72.0 / 66.4 / 71.5 degrees, 74.4 to 77.0 at the crossings, met | whole run |
-| wake_ready | wakeup.ready_us | at most 4 us | every corner | 2.57 us, met | whole run |
-| wake_code | wakeup.code_shift_lsb | at most 1 LSB | every corner | 0 LSB, met | whole run |
-| pd_current | powerdown.analog_current_ua | at most 0.5 uA | fast_hot | 0.108 uA settled, met | whole run |
-| supply_current | power.analog_current_ua | at most 80 uA | tt | 33.1 uA, met | whole run |
-| logic_current (stretch) | power.logic_current_ua | printed | tt | 0.90 uA, control buffers only | whole run |
-| delay_spread (stretch) | delay.spread_ns | at most 10 ns | every corner | 4.5 to 5.7 ns, met | whole run |
-| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | 165.7 / 122.6 / 210.2 mV, met | core run |
-| model_codes, model_offset, model_inl | model.* | 1 LSB, printed, 0.5 LSB | 1.4 V, every corner | not built | none |
-| model_agreement | agreement.max_diff_lsb | at most 1 LSB | tt | not built | none |
-| logic_bench, logic_reset | logic.* | 0, 0 | none | not declared; `make test` prints failures = 0 and reset_unknown_outputs = 0 | `make test` |
-| flow_setup, flow_hold, flow_violations | flow.* | 0 ns, 0 ns, 0 | flow corners | not built | none |
+| convert_error | convert.max_abs_error_lsb | at most 4 LSB | tt | 1.00 LSB (codes 65 and 193 for 64 and 192) | transistors, whole run |
+| convert_valid | convert.valid_edges | 2 | tt | 2 | transistors, whole run |
+| levels_error | levels.max_error_lsb | at most 1 LSB | tt, slow_cold, fast_hot and the crossings | 0.0007 LSB at the first five, 0.60 LSB at sf_cold_low | transistors, whole run |
+| levels_offset | levels.common_offset_lsb | within 3 LSB | the same | +1.00 LSB at the first five, +0.40 LSB at sf_cold_low | transistors, whole run |
+| residual_low | offset.residual_low_mv | within 3 mV, 30 samples | slow_cold | -0.03 to 1.45 mV | transistors, whole run |
+| residual_mid | offset.residual_mid_mv | within 3 mV, 30 samples | slow_cold | -0.34 to 0.35 mV | transistors, whole run |
+| residual_high | offset.residual_high_mv | within 3 mV, 30 samples | slow_cold | -1.33 to 0.00 mV | transistors, whole run |
+| raw_offset (stretch) | offset.raw_offset_mv | printed | slow_cold | -27.4 to 21.1 mV | transistors, whole run |
+| loop_margin | azloop.phase_margin_deg | at least 50 degrees | tt / slow_cold / fast_hot | 72.0 / 66.4 / 71.5 degrees, 74.4 to 77.0 at the crossings | transistors, whole run |
+| wake_ready | wakeup.ready_us | at most 4 us | every corner | 2.57 us | transistors, whole run |
+| wake_code | wakeup.code_shift_lsb | at most 1 LSB | every corner | 0 LSB | transistors, whole run |
+| pd_current | powerdown.analog_current_ua | at most 0.5 uA | fast_hot | 0.108 uA settled | transistors, whole run |
+| supply_current | power.analog_current_ua | at most 80 uA | tt | 33.1 uA | transistors, whole run |
+| logic_current (stretch) | power.logic_current_ua | printed | tt | 60.6 uA: routed sequencer 59.7 uA (phase windows), control buffers 0.90 uA | transistors, whole run |
+| delay_spread (stretch) | delay.spread_ns | at most 10 ns | every corner | 4.5 to 5.7 ns | transistors, whole run |
+| model_codes | model.max_error_lsb | at most 1 LSB | every corner, 1.4 V | 0.996 LSB, 0.754 LSB at sf_cold_low | model, whole run |
+| model_offset (stretch) | model.common_offset_lsb | printed | every corner, 1.4 V | +0.996 LSB, +0.246 LSB at sf_cold_low | model, whole run |
+| model_inl (stretch) | model.inl_lsb | at most 0.5 LSB | every corner, 1.4 V | 0.007 to 0.135 LSB | model, whole run |
+| model_agreement | agreement.max_diff_lsb | at most 1 LSB | tt | 0 LSB (1, 251, 65, 193, 129 on both) | model and transistors, whole run |
+| logic_bench | logic.failures | 0 | no corner | 0 | model in Icarus, whole run |
+| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | RTL in Icarus, whole run |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 2.59 / 4.84 ns | routed sequencer, whole run |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 0.92 / 0.14 ns | routed sequencer, whole run |
+| flow_violations | flow.route_violations | 0 | none | 0 | routed sequencer, whole run |
+| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | 165.7 / 122.6 / 210.2 mV | extracted preamp, core run |
 
 The project's own rows, from the same runs:
 
-| row | figure | limit | corner | value | run |
+| row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
-| loop_point_gates | azloop.op_distance_gates_mv | at most 1 mV | every corner | 0.061 mV at most, met | whole run |
-| loop_point_outputs | azloop.op_distance_outputs_mv | at most 50 mV | every corner | 0.85 mV at most, met | whole run |
-| loop_step_agreement | azloop.margin_difference_deg | at most 5 degrees | every corner | 1.2 to 4.1 degrees, met | whole run |
-| wake_settled_error | wakeup.settled_abs_error_lsb | at most 4 LSB | every corner | 1.00 LSB at most, met | whole run |
-| residual_crossings | offset.residual_high_mv | within 3 mV | sf_cold_low / fs_hot_low | -0.99 / -0.75 mV, met | whole run |
-| pd_current_low_supply | powerdown.analog_current_ua | at most 0.5 uA | ff_hot_low_highrc | 0.091 uA settled, met | whole run |
-| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | 72.8 / 113.2 mV, met | core run |
+| loop_point_gates | azloop.op_distance_gates_mv | at most 1 mV | every corner | 0.061 mV at most | transistors, whole run |
+| loop_point_outputs | azloop.op_distance_outputs_mv | at most 50 mV | every corner | 0.85 mV at most | transistors, whole run |
+| loop_step_agreement | azloop.margin_difference_deg | at most 5 degrees | every corner | 1.2 to 4.1 degrees | transistors, whole run |
+| wake_settled_error | wakeup.settled_abs_error_lsb | at most 4 LSB | every corner | 1.00 LSB at most | transistors, whole run |
+| residual_crossings | offset.residual_high_mv | within 3 mV | sf_cold_low / fs_hot_low | -0.99 / -0.75 mV | transistors, whole run |
+| pd_current_low_supply | powerdown.analog_current_ua | at most 0.5 uA | ff_hot_low_highrc | 0.091 uA settled | transistors, whole run |
+| vin_settle | loads.vin_settle_ns | at most 150 ns | every corner | 69.9 to 77.3 ns | transistors, whole run |
+| column_load (stretch) | loads.column_load_ff | printed | every corner | 364 to 461 fF | transistors, whole run |
+| ramp_load (stretch) | loads.ramp_load_ff | printed | every corner | 352 to 404 fF | transistors, whole run |
+| noise_estimate (stretch) | noise.total_noise_uv | printed | every corner | 391 to 512 uV rms, an estimate from .noise | transistors, whole run |
+| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | 72.8 / 113.2 mV | extracted preamp, core run |
 
-The drawn core is 5307.6 um2 (preamp.area_um2 of the core run); its picture is `doc/figures/preamp_layout.png`.
+The planted faults are a slip each: the bias string's enable switch with its gate on vdd (caught by pd_current,
+15.6 uA at fast_hot), inverter 2's 3 fF wire load typed as 3p (caught by model_codes, 21.9 to 28.2 LSB at every
+corner), the complement registers reset to the power-down value itself instead of its inverse (caught by logic_bench,
+9 failures), all three in the whole run, and one of g_col's C units drawn onto the plate_ramp lane (caught by lvs in
+the core run). The drawn core is 5307.6 um2
+(preamp.area_um2 of the core run); its picture is `doc/figures/preamp_layout.png`.
 
 ## Set-up
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog (iverilog, vvp), Python 3, GNU make, the sky130A kit in
-$PDK_ROOT, a Python with the klayout module ($PYTHON_EXE, for `make layout`), and `signoff`, the sign-off command
-installed on the machine, which runs KLayout, Magic and netgen for the drawn core. `signoff run` ends with one verdict
-line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+$PDK_ROOT, a Python with the klayout module ($PYTHON_EXE, for `make layout`), OpenROAD and Yosys with the
+OpenROAD flow scripts in $FLOW_HOME (for `make flow`), and `signoff`, the sign-off command installed on the machine,
+which runs KLayout, Magic and netgen for the drawn core. `signoff run` ends with one verdict line; only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. matplotlib is needed only to
+redraw the datasheet's plots.
 
-    make help            # every target
-    make demo            # two conversions at tt at the centres of codes 64 and 192, with the ideal codes and a verdict
-    make demo VIN=0.5    # both conversions at 0.5 V
-    make layout          # draws the preamp into build/gds/preamp.gds
-    make test            # unit tests of the figure scripts and the headroom replicas, the sequencer testbench and its reset test
+    make help              # every target
+    make demo              # two conversions at tt at the centres of codes 64 and 192, with the ideal codes and a verdict
+    make demo VIN=0.5      # both conversions at 0.5 V
+    make layout            # draws the preamp into build/gds/preamp.gds
+    make flow              # the sequencer through the OpenROAD flow into build/flow, and its transistor netlist
+    make model             # the model bench at tt and 1.4 V
+    make test              # unit tests of the scripts, the model in Icarus, the logic bench and the reset test
 
-CI runs `.ci/run`: it builds the co-simulation and the layout, runs `signoff run` on each configuration in `signoff/`
-(`havenslope.toml`, kind models, the whole column; `preamp.toml`, kind analog, the drawn core alone), prints
-`signoff/pending` and runs `make test`. `make crossings` and `make offset-samples` run what CI does not (below).
+CI runs `.ci/run`: it builds the co-simulation, the layout and the flow, runs `signoff run` on each configuration in
+`signoff/` (`havenslope.toml`, kind models, the whole column with the model, logic and flow benches;
+`preamp.toml`, kind analog, the drawn core alone), prints `signoff/pending` and runs `make test`.
+`make crossings`, `make offset-samples` and `make logic-conversion` run what CI does not (see the design notes and the
+datasheet for their results).
 
 ## Files
 
 - `circuits/`: one block a file, hand-written SPICE, with the reason for each size beside the device.
 - `rtl/sequencer.sv`: the sequencer; `benches/cosim/` wraps it for d_cosim.
-- `benches/`: plain ngspice decks; `benches/include/` holds what they share: the list of circuit files, the whole
-  column with its sequencer, the column's stimulus, and the comparator bench harness.
-- `scripts/figures.py`: computes each bench's figures from its log and tables; its tests are in `tests/`, beside
-  `tests/test_netlists.py`, which checks that the headroom bench's replicas keep the preamp's pair and tail sizes.
-- `scripts/draw_preamp.py`: draws the preamp with klayout.db; `scripts/plot_layout.py` draws its picture,
-  `doc/figures/preamp_layout.png`. `tests/faults/` holds the planted faults.
-- `scripts/plot_datasheet.py`: draws `doc/figures/*.png` from a whole run's folder (needs matplotlib; CI does not run
-  it).
-- `signoff/havenslope.toml`: the benches, the leaf cells (the preamp from its layout), three crossings as corners
-  and the project's own rows and faults; it includes the specification's limits in `signoff/havenslope.limits.toml`.
+- `model/havenslope.sv`: the real-number model of the column, with the sequencer inside; `model/transfer_bench.sv`
+  converts a list of levels through it.
+- `benches/`: plain ngspice decks; `benches/include/` holds what they share (the leaf cells, the blocks above them,
+  the column with its sequencer, the stimulus, the comparator harness). `benches/model/` and `benches/power/` are the
+  deck bodies of the command benches, which include signoff's header and cells first.
+- `scripts/figures.py`: each plain bench's figures from its log and tables. `scripts/model.py`: the model and
+  agreement benches (characterisation, parameters, the model's sweep and search). `scripts/power.py`: the power bench
+  (the column, and the routed sequencer on transistors). `scripts/logic_bench.py` and `scripts/flow_figures.py`: the
+  logic and flow benches. Their tests are in `tests/`, with `tests/test_netlists.py`, which checks that the headroom
+  bench's replicas keep the preamp's pair and tail sizes.
+- `tests/logic/`: the logic bench around the model (`havenslope_tb.sv`), the sequencer's own testbench and the reset
+  test, sharing `phase_table.svh`. `tests/cases/` holds the ideal parameter file; `tests/faults/` the planted faults.
+- `flow/`: the OpenROAD flow's configuration, SDC, timing script and netlist export.
+- `scripts/draw_preamp.py`: draws the preamp with klayout.db; `scripts/plot_layout.py` draws its picture.
+  `scripts/plot_datasheet.py` draws the datasheet's curves from a whole run's folder and `scripts/plot_timing.py` the
+  timing diagram from `doc/timing/timing_trace.sv` (both need matplotlib; CI does not run them).
+- `signoff/havenslope.toml`: the benches, the leaf cells (the preamp from its layout), three crossings as corners and
+  the project's own rows and faults; it includes the specification's limits in `signoff/havenslope.limits.toml`.
   `signoff/preamp.toml` judges the drawn core alone and includes `signoff/preamp.limits.toml`.
-  `signoff/extra/crossings.toml` adds the other crossings for `make crossings`. `signoff/pending` lists what is not
-  met or not built, with the reason.
+  `signoff/extra/` holds the extra crossings for `make crossings` and the whole conversion of `make logic-conversion`.
+  `signoff/pending` lists what is not met or not built, with the reason.
 - `doc/datasheet.rst`, `doc/design_review.rst`, `doc/design_notes.rst`.
