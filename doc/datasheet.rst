@@ -41,30 +41,31 @@ Pins
      - Description
    * - vdd, dvdd, vss
      - supply
-     - analog supply 1.4 to 1.6 V; logic supply at the same voltage within 50 mV; common ground
+     - analog supply of 1.4 to 1.6 V, logic supply within 50 mV of it, and the common ground
    * - vin
      - input
      - column voltage, 0 to vdd
    * - ramp
      - input
-     - shared ramp: at 20 mV until the 67th rising clock edge after the edge that samples start, then rising to
-       vdd - 20 mV over 256 clocks, held there for at least 4 clocks
+     - shared ramp, at 20 mV until the 67th rising clock edge after the edge that samples start, then rising to
+       vdd - 20 mV over 256 clocks and held there for at least 4 clocks
    * - clk
      - input
      - 50 MHz
    * - rst_n
      - input
-     - asynchronous assert, release synchronised outside the macro; the macro restarts in power-down
+     - asserted asynchronously and released in step with clk by a synchroniser outside the macro, which then
+       restarts in power-down
    * - pd
      - input
      - synchronous, high for power-down
    * - start
      - input
-     - synchronous, sampled while ready is high and no conversion runs; held high, it starts a conversion every
+     - synchronous, sampled while ready is high and no conversion runs. Held high, it starts a conversion every
        328 clocks
    * - code[7:0]
      - output
-     - result, valid from the rising edge of valid; it holds through power-down
+     - result, valid from the rising edge of valid and held through power-down
    * - valid
      - output
      - rises with a new code and falls at the next start
@@ -274,8 +275,9 @@ A whole conversion on transistors takes about half an hour, so the power bench a
 and weighs them by the phases' lengths: 58.5 uA over the 67 clocks of preset, auto-zero and settling, 60.1 uA over the
 261 clocks of ramp and count. The wake-up count draws 54.0 uA. ``make logic-conversion`` of 2026-12-25 simulated one
 whole conversion of the same routed netlist and read 59.98 uA and code 128, 0.4 % above the windows. It ran on the tree
-of commit 48a073f, whose flow gave the same netlist and parasitics. Most of the logic current is the 50 MHz clock
-into 51 flip-flops and the clock gate, which toggle whether or not their state changes.
+of commit 48a073f, whose flow gave the same netlist and parasitics. We have not split the logic current by cell. The
+wake-up count, in which only the 7-bit timer changes, still draws 54.0 uA, which points to the clock tree and the
+clock pins of the 51 flip-flops as its main part.
 
 Noise
 -----
