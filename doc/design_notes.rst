@@ -471,7 +471,7 @@ Gate netlist run time and junctions
 The routed sequencer's transistor run took twice as long as expected, because this ngspice build uses its sparse
 solver unless a deck sets ``.options klu``. A 600 ns probe took 264 s of analysis without KLU and 110 s with it, and
 the gate deck now sets it. The run still cannot be shorter than 6.7 us (128 wake-up clocks, then 198 steps to the
-capture of a mid-scale code), which takes 24 to 29 minutes at tt, so the power bench is the longest bench in CI. A
+capture of a mid-scale code), which took 24 to 33 minutes at tt, so the power bench is the longest bench in CI. A
 looser reltol (2e-3) and trtol (14) saved only 6 % and moved the current by 1.7 %, so they are not used. The kit's
 cell SPICE has no junction areas. Adding them from each width (0.29 um of contacted diffusion a side) raised the
 current by 14 %, and it reads a little high because diffusion that two devices share is counted twice.
