@@ -94,8 +94,8 @@ Two more cases were found by reading the plan and the specification.
      - Figures bounded only from above (code shift after wake-up, level error, model error and agreement) could pass
        with a large negative error.
      - code_shift_lsb and max_error_lsb are largest absolute values, and their tests include a negative error larger
-       than the positive ones. The model and agreement benches are not built yet and carry the same rule in
-       ``signoff/pending``.
+       than the positive ones. model.max_error_lsb and agreement.max_diff_lsb are largest absolute values too, and
+       their tests in ``tests/test_model.py`` put the larger error below and above the rest, in both orders.
 
 Review of the first cut
 -----------------------

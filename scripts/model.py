@@ -333,6 +333,12 @@ def model_bench(corner):
     return transfer_figures(centres, codes, transitions) + figures
 
 
+def largest_difference(transistor_codes, model_codes):
+    if not transistor_codes or len(transistor_codes) != len(model_codes):
+        raise FigureError(f"{len(transistor_codes)} transistor codes against {len(model_codes)} model codes")
+    return max(abs(model - transistor) for transistor, model in zip(transistor_codes, model_codes))
+
+
 def agreement_bench(corner):
     names = ("levels", "offset", "delay", "wakeup")
     decks = [write_deck(corner, name, with_sequencer=name in ("levels", "wakeup")) for name in names]
@@ -345,8 +351,7 @@ def agreement_bench(corner):
     figures = []
     for index, (transistor, model) in enumerate(zip(transistor_codes, model_codes), 1):
         figures += [(f"transistor_code_{index}", transistor), (f"model_code_{index}", model)]
-    differences = [abs(model - transistor) for transistor, model in zip(transistor_codes, model_codes)]
-    return figures + [("max_diff_lsb", max(differences))]
+    return figures + [("max_diff_lsb", largest_difference(transistor_codes, model_codes))]
 
 
 BENCHES = {"model": model_bench, "agreement": agreement_bench}

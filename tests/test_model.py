@@ -215,6 +215,18 @@ class TransferTest(unittest.TestCase):
                 self.assertAlmostEqual(offset, sum(moves.values()) / 256)
                 self.assertAlmostEqual(largest, 3 - 2 / 256)
 
+    def test_largest_difference_both_orders(self):
+        transistor = [1, 251, 65, 193, 129]
+        for model_codes, expected in (([1, 250, 65, 195, 129], 2), ([1, 254, 65, 192, 129], 3),
+                                      ([4, 251, 65, 193, 127], 3), ([1, 251, 65, 193, 129], 0)):
+            with self.subTest(model_codes=model_codes):
+                self.assertEqual(model.largest_difference(transistor, model_codes), expected)
+                self.assertEqual(model.largest_difference(model_codes, transistor), expected)
+        with self.assertRaisesRegex(FigureError, "5 transistor codes against 4 model codes"):
+            model.largest_difference(transistor, transistor[:4])
+        with self.assertRaisesRegex(FigureError, "0 transistor codes"):
+            model.largest_difference([], [])
+
     def test_common_offset_with_saturation(self):
         # k + 1 everywhere but 255, which saturates
         errors, offset, largest = model.centre_errors([min(code + 1, 255) for code in range(256)])
