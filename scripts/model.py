@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,12 +9,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import (CODE_COUNT, RAIL_MARGIN_V, FigureError, RunLog, Table, conversion_errors,  # noqa: E402
                      crossings, report, window_crossing)
+from spice_runs import command_deck, log_failure, sequencer_wrapper  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 PARENTS = ROOT / "benches" / "include" / "parents.spice"
-SEQUENCER = ROOT / "benches" / "include" / "sequencer.spice"
-COSIM = ROOT / "build" / "cosim" / "sequencer.vvp"
 MODEL_SOURCES = [ROOT / "model" / "transfer_bench.sv", ROOT / "model" / "havenslope.sv", ROOT / "rtl" / "sequencer.sv"]
 
 PARALLEL_RUNS = 2
@@ -27,11 +25,6 @@ WAKE_NODES = ("xadc.nbias", "xadc.pbias", "xadc.vpre", "xadc.vaz", "xadc.xcompar
 WAKE_BAND_V = 1e-3
 WAKE_TAIL_S = 1e-6  # end of the run that must lie within a quarter of the band
 AGREEMENT_LEVELS = 5
-
-# ngspice lines that void a run. A failed measure is not one of them: each is preset and checked.
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!:\s*measure)|simulation\(s\) aborted|timestep too small|"
-                         r"unable to open|no such command|undefined parameter", re.IGNORECASE)
-
 
 class SimulationError(FigureError):
     pass
@@ -62,26 +55,15 @@ class Corner:
 
 # DECKS
 
-def sequencer_copy(folder):
-    # signoff puts the project's root in place of $ROOT only in plain decks.
-    if not COSIM.is_file():
-        raise FigureError(f"{COSIM} is missing; run make cosim")
-    path = folder / "sequencer.spice"
-    path.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
-    return path
-
-
 def write_deck(corner, name, with_sequencer):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     includes = [corner.header, corner.netlist, PARENTS]
     if with_sequencer:
-        includes.append(sequencer_copy(corner.folder))
+        includes.append(sequencer_wrapper(corner.folder))
     includes.append(DECKS / f"{name}.spice")
-    lines = [f"havenslope model bench: {name} at {corner.name}"]
-    lines += [f".include {path}" for path in includes]
     deck = folder / "deck.spice"
-    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    deck.write_text(command_deck(f"havenslope model bench: {name} at {corner.name}", includes))
     return deck
 
 
@@ -90,9 +72,10 @@ def run_deck(deck):
     with open(log, "w") as output:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
                               stdout=output, stderr=subprocess.STDOUT)
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if SPICE_ERROR.search(line)]
-    if errors:
-        raise SimulationError(f"{log}: {errors[0]}")
+    # Each measure of the model's decks is preset and checked, so a failed one alone voids nothing here.
+    failure = log_failure(log.read_text(errors="replace"), measures_checked=True)
+    if failure:
+        raise SimulationError(f"{log}: {failure}")
     if done.returncode != 0:
         raise SimulationError(f"{log}: ngspice exited with {done.returncode}")
     return deck.parent

@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 from figures import FigureError, RunLog, parse_number, report
+from spice_runs import command_deck, log_failure, sequencer_wrapper
 
 ROOT = Path(__file__).resolve().parents[1]
-COSIM = ROOT / "build" / "cosim" / "sequencer.vvp"
 FLOW = ROOT / "build" / "flow"
 ROUTED_NETLIST = FLOW / "sequencer.cdl"
 ROUTED_PARASITICS = FLOW / "results" / "sky130hd" / "sequencer" / "base" / "6_final.spef"
@@ -314,15 +314,10 @@ def column_deck(header, netlist, sequencer):
     includes = [header, netlist, ROOT / "benches" / "include" / "parents.spice", ROOT / "circuits" / "adc.spice",
                 sequencer, ROOT / "benches" / "include" / "stimulus.spice",
                 ROOT / "benches" / "power" / "column.spice"]
-    lines = ["havenslope power: the whole column over one conversion"]
-    lines += [f".include {path}" for path in includes]
-    return "\n".join(lines) + "\n.end\n"
+    return command_deck("havenslope power: the whole column over one conversion", includes)
 
 
 # SIMULATION
-
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
-
 
 def start_ngspice(deck, log):
     try:
@@ -335,9 +330,9 @@ def start_ngspice(deck, log):
 
 def check_log(path, returncode):
     text = read_text(path, "the ngspice log")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise PowerError(f"{path}: {failures[0]}")
+    failure = log_failure(text)
+    if failure:
+        raise PowerError(f"{path}: {failure}")
     if returncode != 0:
         raise PowerError(f"{path}: ngspice exited with {returncode}")
 
@@ -461,12 +456,7 @@ def write_gates_deck(folder, whole):
 
 
 def write_column_deck(folder):
-    # signoff puts the project's root in place of $ROOT only in plain decks.
-    required_file(COSIM, "run make cosim first")
-    template = read_text(ROOT / "benches" / "include" / "sequencer.spice", "co-simulation wrapper")
-    sequencer = folder / "sequencer_cosim.spice"
-    sequencer.write_text(template.replace("$ROOT", str(ROOT)))
-
+    sequencer = sequencer_wrapper(folder)
     deck = folder / "column.sp"
     deck.write_text(column_deck(environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
                                 sequencer))
