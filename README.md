@@ -154,7 +154,7 @@ datasheet for their results).
   deck bodies of the command benches, which include signoff's header and cells first.
 - `scripts/figures.py`: each plain bench's figures from its log and tables. `scripts/model.py`: the model and
   agreement benches (characterisation, parameters, the model's sweep and search). `scripts/power.py`: the power bench
-  (the column, and the routed sequencer on transistors). `scripts/logic_bench.py` and `scripts/flow_figures.py`: the
+  (the column, and the routed sequencer on transistors). `scripts/spice_runs.py` holds what those two share (the co-simulation wrapper, the deck text, the ngspice log check). `scripts/logic_bench.py` and `scripts/flow_figures.py`: the
   logic and flow benches. Their tests are in `tests/`, with `tests/test_netlists.py`, which checks that the headroom
   bench's replicas keep the preamp's pair and tail sizes.
 - `tests/logic/`: the logic bench around the model (`havenslope_tb.sv`), the sequencer's own testbench and the reset
