@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, RunLog  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot", "ff_hot_low_highrc", "fs_hot_low", "sf_cold_low")
+CORNERS = ("tt", "slow_cold", "fast_hot", "fs_hot_low", "sf_cold_low")
 MODEL_VDD = 1.4
 MODEL_RUN = "{corner}_dvdd_1.4_vdd_1.4"  # the model rows run at 1.4 V
 DELAY_CODES = (0, 64, 128, 192, 253)  # the delay bench's levels, as code centres

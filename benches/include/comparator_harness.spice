@@ -43,7 +43,9 @@ Vloop_closed loop_closed_d 0 dc {high}
 Vloop_closed_n loop_closed_n_d 0 dc 0
 + pwl(0 {high} {t_loop_on} {high} {t_loop_on + tedge} {high*(1 - loop_on)} {t_loop_off} {high*(1 - loop_on)}
 + {t_loop_off + tedge} {high})
-Vlatch_clk latch_clk_d 0 dc 0 pulse(0 {high*clock_on} {tq} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+* A stopped clock gets a period of 1 s, because every edge of a pulse is a breakpoint even at zero
+* amplitude, and its 50 breakpoints a microsecond held the slow offset ramps to steps of about 1 ns.
+Vlatch_clk latch_clk_d 0 dc 0 pulse(0 {high*clock_on} {tq} {tedge} {tedge} {tclk/2 - tedge} {clock_on > 0.5 ? tclk : 1})
 
 * CONTROL BUFFERS
 Xbuf1 bias_en_d vss vss dvdd dvdd bias_en sky130_fd_sc_hd__buf_2
