@@ -1,14 +1,34 @@
-havenslope powerdown: supply current and clamped nodes in power-down
+havenslope powerdown: supply current and the nodes of two columns started from opposite rails
 
 .include include/stimulus.spice
-.include include/column.spice
+.include include/sequencer.spice
+.include include/circuits.spice
+.include ../circuits/adc.spice
 
 * TIMING
-* pd is high from the start. The current keeps falling for microseconds, so it is averaged over
-* each 1 us window up to stop_time and the nodes are read over the last window.
+* pd is high from the start. The current is averaged over each 1 us window up to stop_time, and
+* the nodes are compared at stop_time.
 .param window = 1u
-.param window_count = 40
+.param window_count = 20
 .param stop_time = {window*window_count}
+.param charge_scale = 1p
+
+* COLUMNS
+* Two copies share the sequencer, the column and the ramp. Every node of xlow starts at vss and
+* every node of xhigh at vdd, so a node that nothing holds ends where it started.
+Xlow vdd dvdd 0 vin ramp bias_en bias_en_n preset preset_n plate_az plate_az_n
++ plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
++ latch_clk cmp adc
+Xhigh high_vdd dvdd 0 vin ramp bias_en bias_en_n preset preset_n plate_az plate_az_n
++ plate_sig plate_sig_n hold_pre hold_pre_n hold_ref_az hold_ref_az_n loop_closed loop_closed_n
++ latch_clk high_cmp adc
+Vvdd_high high_vdd 0 {vdd}
+.include include/powerdown_starts.spice
+
+* OUTPUT LOADS
+* A sequencer flip-flop input on each copy
+Xload_low cmp 0 0 dvdd dvdd load_low sky130_fd_sc_hd__buf_2
+Xload_high high_cmp 0 0 dvdd dvdd load_high sky130_fd_sc_hd__buf_2
 
 * STIMULUS
 * The clock keeps running, so the latch clock gate is exercised as well.
@@ -17,64 +37,29 @@ Vstart start_source 0 0
 Vvin vin_source 0 {ramp_low + 128.5*lsb}
 Vramp ramp_source 0 {ramp_low}
 
+* SUPPLY CHARGE
+* The table is kept at window steps, so each supply's current is integrated on a bench capacitor and
+* the windows are taken from its charge. A source current is negative while it delivers.
+Bcharge_low charge_low 0 i=i(vvdd)
+Ccharge_low charge_low 0 {charge_scale}
+Bcharge_high charge_high 0 i=i(vvdd_high)
+Ccharge_high charge_high 0 {charge_scale}
+.ic v(charge_low)=0 v(charge_high)=0
+
 * FIGURES
 .meas tran supply param='vdd'
 .meas tran window_s param='window'
-.csparam window_length = {window}
-.csparam windows = {window_count}
-.csparam average_from = {stop_time - window}
-.csparam average_to = {stop_time}
+.meas tran charge_scale_f param='charge_scale'
 
-.save i(vvdd)
-.save v(xadc.xcomparator.o1) v(xadc.xcomparator.o2) v(xadc.xcomparator.o3)
-.save v(xadc.xcomparator.xinv1.sp) v(xadc.xcomparator.xinv1.sn)
-.save v(xadc.xcomparator.xinv2.sp) v(xadc.xcomparator.xinv2.sn)
-.save v(xadc.xcomparator.xpreamp.g_col) v(xadc.xcomparator.xpreamp.g_ramp)
-.save v(xadc.xcomparator.plate_col) v(xadc.xcomparator.plate_ramp)
-.save v(xadc.xcomparator.hold) v(xadc.xcomparator.hold_ref)
-.save v(xadc.vpre) v(xadc.vaz) v(xadc.nbias) v(xadc.pbias)
-.tran 1n {stop_time}
+.options interp
+.tran {window} {stop_time} 0 5n
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-
-* WINDOWS
-* Only the analog supply is averaged. The control buffers draw from dvdd. A failed measure keeps
-* its old value, so each window starts from a positive value that a supply sourcing current
-* never reaches.
-let index = 0
-while index < windows
-  let from = index*window_length
-  let to = from + window_length
-  let index = index + 1
-  let window_average = 1
-  meas tran window_average avg i(vvdd) from=$&from to=$&to
-  if window_average > 0.5
-    echo "current_$&index = failed"
-  else
-    echo "current_$&index = $&window_average"
-  end
-end
-
-* CLAMPED NODES
-meas tran high_o1 avg v(xadc.xcomparator.o1) from=$&average_from to=$&average_to
-meas tran low_o2 avg v(xadc.xcomparator.o2) from=$&average_from to=$&average_to
-meas tran high_o3 avg v(xadc.xcomparator.o3) from=$&average_from to=$&average_to
-meas tran high_sp1 avg v(xadc.xcomparator.xinv1.sp) from=$&average_from to=$&average_to
-meas tran low_sn1 avg v(xadc.xcomparator.xinv1.sn) from=$&average_from to=$&average_to
-meas tran high_sp2 avg v(xadc.xcomparator.xinv2.sp) from=$&average_from to=$&average_to
-meas tran low_sn2 avg v(xadc.xcomparator.xinv2.sn) from=$&average_from to=$&average_to
-meas tran high_g_col avg v(xadc.xcomparator.xpreamp.g_col) from=$&average_from to=$&average_to
-meas tran high_g_ramp avg v(xadc.xcomparator.xpreamp.g_ramp) from=$&average_from to=$&average_to
-meas tran high_plate_col avg v(xadc.xcomparator.plate_col) from=$&average_from to=$&average_to
-meas tran high_plate_ramp avg v(xadc.xcomparator.plate_ramp) from=$&average_from to=$&average_to
-meas tran high_hold avg v(xadc.xcomparator.hold) from=$&average_from to=$&average_to
-meas tran high_hold_ref avg v(xadc.xcomparator.hold_ref) from=$&average_from to=$&average_to
-meas tran high_vpre avg v(xadc.vpre) from=$&average_from to=$&average_to
-meas tran high_vaz avg v(xadc.vaz) from=$&average_from to=$&average_to
-meas tran low_nbias avg v(xadc.nbias) from=$&average_from to=$&average_to
-meas tran high_pbias avg v(xadc.pbias) from=$&average_from to=$&average_to
+wrdata nodes.txt all
 .endc
 
 .end

@@ -534,13 +534,11 @@ SETTLED_BAND = 0.1
 SETTLED_FLOOR_UA = 0.001
 
 
-def settled_current(log):
-    window_s = log.value("window_s")
+def settled_current(currents, window_s, where):
     if window_s <= 0:
-        raise FigureError(f"{log.path}: window_s {window_s:.6g} s is not positive")
-    currents = [-1e6 * value for value in log.series("current_")]
+        raise FigureError(f"{where}: window_s {window_s:.6g} s is not positive")
     if len(currents) < 2:
-        raise FigureError(f"{log.path}: {len(currents)} current window, at least 2 needed")
+        raise FigureError(f"{where}: {len(currents)} current window, at least 2 needed")
 
     # The current must lie in the band for the second half of the run at least.
     settled = currents[-1]
@@ -549,32 +547,311 @@ def settled_current(log):
     settle_s = (outside[-1] + 1) * window_s if outside else 0.0
     stop_s = len(currents) * window_s
     if settle_s > stop_s / 2:
-        raise FigureError(f"{log.path}: the current is still moving, {currents[outside[-1]]:.4g} uA in "
+        raise FigureError(f"{where}: the current is still moving, {currents[outside[-1]]:.4g} uA in "
                           f"the window ending at {1e6 * settle_s:.4g} us against {settled:.4g} uA at "
                           f"{1e6 * stop_s:.4g} us")
     return settled, settle_s
 
 
+# NETLISTS
+# The powerdown bench compares every node of two copies of the column, so the nodes are taken from
+# the netlist that ran. Only relative includes are followed, because the kit's model files are
+# included by absolute path and their devices count as leaves.
+
+COMMENT = re.compile(r"\s[$;].*")
+BRACES = re.compile(r"\{[^{}]*\}")
+TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__[np]fet")
+KIT_CELL_PREFIX = "sky130_fd_sc_"
+
+
+def spice_lines(path, deck):
+    # A deck's first line is its title, comment or not.
+    lines, skipping = [], False
+    for number, raw in enumerate(read_text(path).lower().splitlines()):
+        line = COMMENT.sub("", " " + raw).strip()
+        if (deck and number == 0) or not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            skipping = True
+        if skipping:
+            skipping = not line.startswith(".endc")
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise FigureError(f"{path}: continuation line before any element")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def element_terminals(tokens, where):
+    name, kind = tokens[0], tokens[0][0]
+    if kind == "x":
+        words = [token for token in tokens[1:] if "=" not in token]
+        if len(words) < 2:
+            raise FigureError(f"{where}: instance {name} has no nodes")
+        return words[:-1], words[-1]
+    if kind == "m":
+        return tokens[1:5], tokens[5]
+    if kind in "eg":
+        return tokens[1:5], None
+    if kind in "rcldvibfh":
+        return tokens[1:3], None
+    if kind == "a":
+        return [], None  # XSPICE bridges and logic, outside the columns
+    raise FigureError(f"{where}: cannot read element {name}")
+
+
+class Netlist:
+    def __init__(self, path, extra=(), ignore=()):
+        self.path = path
+        self.subcircuits = {}
+        self.top = []
+        seen = {Path(name).resolve() for name in ignore}
+        self.read(path, seen, deck=True)
+        for other in extra:
+            self.read(other, seen, deck=False)
+
+    def read(self, path, seen, deck=False):
+        path = path.resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        body = self.top
+        for line in spice_lines(path, deck):
+            tokens = BRACES.sub("0", line).split()
+            if tokens[0] == ".include":
+                target = tokens[1].strip("'\"")
+                if not Path(target).is_absolute():
+                    self.read(path.parent / target, seen)
+            elif tokens[0] == ".subckt":
+                ports = [token for token in tokens[2:] if "=" not in token]
+                body = []
+                self.subcircuits[tokens[1]] = (ports, body)
+            elif tokens[0] == ".ends":
+                body = self.top
+            elif not tokens[0].startswith("."):
+                nodes, model = element_terminals(tokens, path)
+                body.append((tokens[0], nodes, model))
+
+
+class Node:
+    def __init__(self):
+        self.names = set()  # (subcircuit, local name) at every level it passes
+        self.channels = 0
+        self.gates = 0
+        self.others = 0
+        self.scope = None  # subcircuit where it is local
+
+
+def flatten(netlist, instance):
+    top = {element[0]: element for element in netlist.top}
+    if instance not in top:
+        raise FigureError(f"the netlist has no instance {instance}")
+    _, nodes, model = top[instance]
+    if model not in netlist.subcircuits:
+        raise FigureError(f"{instance} instantiates {model}, which the netlist does not define")
+    ports = netlist.subcircuits[model][0]
+    if len(ports) != len(nodes):
+        raise FigureError(f"{instance} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+
+    found = {}
+
+    def node(name):
+        return found.setdefault(name, Node())
+
+    def expand(subcircuit, path, mapping):
+        ports, body = netlist.subcircuits[subcircuit]
+        local = {}
+
+        def canonical(name):
+            if name in mapping:
+                return mapping[name]
+            if name not in local:
+                local[name] = "0" if name in ("0", "gnd") else f"{path}.{name}"
+                node(local[name]).scope = subcircuit
+            return local[name]
+
+        for name in ports:
+            node(mapping[name]).names.add((subcircuit, name))
+        for name, terminals, child in body:
+            names = [canonical(terminal) for terminal in terminals]
+            for terminal, full in zip(terminals, names):
+                node(full).names.add((subcircuit, terminal))
+            if child in netlist.subcircuits:
+                child_ports = netlist.subcircuits[child][0]
+                if len(child_ports) != len(names):
+                    raise FigureError(f"{path}.{name} has {len(names)} nodes for the "
+                                      f"{len(child_ports)} ports of {child}")
+                expand(child, f"{path}.{name}", dict(zip(child_ports, names)))
+            elif child and TRANSISTOR_MODEL.match(child) and len(names) == 4:
+                drain, gate, source, _ = names
+                node(drain).channels += 1
+                node(source).channels += 1
+                node(gate).gates += 1
+            elif not name.startswith("c"):
+                for full in names:
+                    node(full).others += 1
+
+    expand(model, instance, dict(zip(ports, nodes)))
+    found.pop("0", None)
+    return found, dict(zip(ports, nodes))
+
+
+# POWER-DOWN NODES
+# Each copy's own nodes are those inside it and the column output on its cmp port. In the latch and
+# the kit's cells a node between the channels of two transistors and no gate is the inner node of a
+# series stack, which may sit between two off devices as in any CMOS gate. The latch's slave loop
+# keeps its last decision through power-down, so its nodes may end at either rail.
+COPY_OUTPUTS = ("cmp",)
+STACK_SCOPES = ("latch",)
+LATCH_STATE = ("s", "s_n", "q")
+APART_V = 0.010
+START_V = 0.010
+
+
+def stack_inner(node):
+    in_scope = node.scope in STACK_SCOPES or (node.scope or "").startswith(KIT_CELL_PREFIX)
+    return in_scope and node.channels == 2 and node.gates == 0 and node.others == 0
+
+
+def latch_state(node):
+    return any(subcircuit == "latch" and name in LATCH_STATE for subcircuit, name in node.names)
+
+
+def copy_nodes(netlist, instance):
+    found, ports = flatten(netlist, instance)
+    own = {name[len(instance) + 1:]: name for name in found if name.startswith(instance + ".")}
+    for port in COPY_OUTPUTS:
+        if port not in ports:
+            raise FigureError(f"{instance} has no port {port}")
+        own[port] = ports[port]
+    counted, state, left_out = {}, {}, {}
+    for key, name in own.items():
+        node = found[name]
+        if stack_inner(node):
+            left_out[key] = name
+        elif latch_state(node):
+            state[key] = name
+        else:
+            counted[key] = name
+    return counted, state, left_out
+
+
+CLAMPS = {
+    "xcomparator.o1": "vdd", "xcomparator.o2": "vss", "xcomparator.o3": "vdd",
+    "xcomparator.xinv1.sp": "vdd", "xcomparator.xinv1.sn": "vss",
+    "xcomparator.xinv2.sp": "vdd", "xcomparator.xinv2.sn": "vss",
+    "xcomparator.xreference.xstage.sp": "vdd", "xcomparator.vtrip": "vdd",
+    "xcomparator.xpreamp.g_col": "vdd", "xcomparator.xpreamp.g_ramp": "vdd",
+    "xcomparator.plate_col": "vdd", "xcomparator.plate_ramp": "vdd",
+    "xcomparator.hold": "vdd", "xcomparator.hold_ref": "vdd",
+    "vpre": "vdd", "vaz": "vdd", "nbias": "vss", "pbias": "vdd",
+}
+
+
+class NodeTable:
+    def __init__(self, path):
+        table = Table(path)
+        self.path = path
+        self.columns = {}
+        for name, values in zip(table.names, table.columns):
+            name = bare_name(name)
+            if name in self.columns and (name != "time" or values != self.columns[name]):
+                raise FigureError(f"{path}: more than one column {name}")
+            self.columns[name] = values
+        self.times = self.column("time")
+        if any(later <= earlier for earlier, later in zip(self.times, self.times[1:])):
+            raise FigureError(f"{path}: time does not rise strictly")
+
+    def column(self, name):
+        if name not in self.columns:
+            raise FigureError(f"{self.path}: no column {name}")
+        return self.columns[name]
+
+
+def window_currents(table, name, window_s, scale_f, where):
+    # The table holds one row a window, from time zero.
+    times = table.times
+    for index, time in enumerate(times):
+        if abs(time - index * window_s) > 1e-3 * window_s:
+            raise FigureError(f"{where}: row {index + 1} is at {time:.6g} s, not at {index} windows")
+    charge = table.column(name)
+    return [1e6 * scale_f * (later - earlier) / window_s for earlier, later in zip(charge, charge[1:])]
+
+
 def powerdown_figures(folder):
     log = RunLog(folder)
-    current, settle_s = settled_current(log)
     supply = log.value("supply")
+    window_s = log.value("window_s")
+    scale_f = log.value("charge_scale_f")
+    for name, value in (("supply", supply), ("window_s", window_s), ("charge_scale_f", scale_f)):
+        if value <= 0:
+            raise FigureError(f"{log.path}: {name} {value:.6g} is not positive")
+    table = NodeTable(folder / "nodes.txt")
+    netlist = Netlist(folder / "run.sp")
+
+    # Settled current of each start
+    currents, settles = {}, []
+    for copy in ("low", "high"):
+        window = window_currents(table, f"charge_{copy}", window_s, scale_f, table.path)
+        current, settle_s = settled_current(window, window_s, f"{table.path}: charge_{copy}")
+        currents[copy] = current
+        settles.append(settle_s)
+    worst_current = max(currents, key=currents.get)
+
+    # Nodes of both copies
+    rails = {"vss": 0.0, "vdd": supply}
+    copies = {}
+    for copy, start in (("low", "vss"), ("high", "vdd")):
+        counted, state, left_out = copy_nodes(netlist, f"x{copy}")
+        copies[copy] = (counted, state, left_out)
+        for key, name in {**counted, **state}.items():
+            first = table.column(name)[0]
+            if abs(first - rails[start]) > START_V:
+                raise FigureError(f"{table.path}: {name} starts at {first:.4g} V, not at {start}")
+    (low_counted, low_state, low_out), (high_counted, high_state, high_out) = copies["low"], copies["high"]
+    if low_counted.keys() != high_counted.keys() or low_state.keys() != high_state.keys():
+        raise FigureError(f"{netlist.path}: xlow and xhigh do not hold the same nodes")
+
+    def end(name):
+        return table.column(name)[-1]
+
+    apart = []
+    for key in sorted(low_counted):
+        low, high = end(low_counted[key]), end(high_counted[key])
+        if abs(low - high) > APART_V:
+            apart.append(f"{key} ({low:.4g} V from vss, {high:.4g} V from vdd)")
+    for key in sorted(low_state):
+        low, high = end(low_state[key]), end(high_state[key])
+        if any(min(abs(level), abs(level - supply)) > APART_V for level in (low, high)):
+            apart.append(f"{key} ({low:.4g} V from vss, {high:.4g} V from vdd, off both rails)")
 
     # Deviation toward the other rail
     deviations = {}
-    for name in log.names_starting("high_"):
-        deviations[name] = supply - log.value(name)
-    for name in log.names_starting("low_"):
-        deviations[name] = log.value(name)
-    if not deviations:
-        raise FigureError(f"{log.path}: no high_NODE or low_NODE clamp values")
-    worst = max(deviations, key=deviations.get)
+    for copy, (counted, _, _) in copies.items():
+        for key, rail in CLAMPS.items():
+            if key not in counted:
+                raise FigureError(f"{netlist.path}: the column has no node {key}")
+            level = end(counted[key])
+            deviations[f"{key} of x{copy}"] = supply - level if rail == "vdd" else level
+    worst_clamp = max(deviations, key=deviations.get)
 
-    print(f"worst clamp: {worst}", file=sys.stderr)
+    print(f"nodes compared: {len(low_counted)} a copy, and {len(low_state)} latch state nodes held at "
+          f"a rail ({', '.join(sorted(low_state))})", file=sys.stderr)
+    print(f"left out as inner nodes of series stacks in the latch and kit cells: "
+          f"{', '.join(sorted(low_out)) or 'none'}", file=sys.stderr)
+    print(f"nodes apart: {'; '.join(apart) or 'none'}", file=sys.stderr)
+    print(f"worst clamp: {worst_clamp}; larger current from the {worst_current} start", file=sys.stderr)
     return [
-        ("analog_current_ua", current),
-        ("settle_us", 1e6 * settle_s),
-        ("clamp_error_mv", 1000 * deviations[worst]),
+        ("analog_current_ua", currents[worst_current]),
+        ("analog_current_low_ua", currents["low"]),
+        ("analog_current_high_ua", currents["high"]),
+        ("settle_us", 1e6 * max(settles)),
+        ("clamp_error_mv", 1000 * deviations[worst_clamp]),
+        ("nodes_compared", len(low_counted) + len(low_state)),
+        ("nodes_apart", len(apart)),
     ]
 
 

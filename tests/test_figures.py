@@ -596,71 +596,242 @@ class NoiseTest(FigureCase):
         self.fails("noise", {"run.log": noise_log().replace("cos_ratio", "ratio")}, "cos_ratio")
 
 
-def powerdown_log(clamps, currents_ua=None, window_s=1e-6):
+POWERDOWN_NETLIST = """* run at tt
+.include cells.spice
+.subckt latch vdd vss in q
+XM1 mp in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM2 s in mp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM3 s_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ loop
+XM4 q s_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends latch
+.subckt comparator vdd vss vpre cmp
+Xpreamp vdd vss o1 preamp
+Xinv1 vdd vss o1 o2 inverter
+Xinv2 vdd vss o2 o3 inverter
+Xreference vdd vss vtrip reference
+R1 plate_col vdd 1
+R2 plate_ramp vdd 1
+R3 hold vtrip 1
+R4 hold_ref vtrip 1
+Xlatch vdd vss o3 cmp latch
+.ends comparator
+.subckt adc vdd vss cmp
+R1 vpre vdd 1
+R2 vaz vdd 1
+R3 nbias vss 1
+R4 pbias vdd 1
+Xcomparator vdd vss vpre
++ cmp comparator
+.ends adc
+Xlow vdd 0 cmp adc
+Xhigh high_vdd 0 high_cmp adc
+Vvdd_high high_vdd 0 {vdd}
+.control
+Xnot_read a b c
+.endc
+"""
+
+POWERDOWN_CELLS = """* leaf cells
+.subckt inverter vdd vss in out
+XM1 sp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XM2 sn vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XM3 out in sp vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XM4 out in sn vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends inverter
+.subckt reference vdd vss out
+Xstage vdd vss out out inverter
+.ends reference
+.subckt preamp vdd vss o1
+XR1 g_col vdd vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+C1 g_ramp vdd 1f
+R3 o1 vdd 1
+.ends preamp
+"""
+
+# Every node of a copy and its level at the end of the run, a clamp's rail where it has one
+HIGH_NODES = ("vpre", "vaz", "pbias", "xcomparator.o1", "xcomparator.o3", "xcomparator.vtrip",
+              "xcomparator.plate_col", "xcomparator.plate_ramp", "xcomparator.hold", "xcomparator.hold_ref",
+              "xcomparator.xpreamp.g_col", "xcomparator.xpreamp.g_ramp", "xcomparator.xinv1.sp",
+              "xcomparator.xinv2.sp", "xcomparator.xreference.xstage.sp", "xcomparator.xreference.xstage.sn",
+              "xcomparator.xlatch.s_n")
+LOW_NODES = ("nbias", "xcomparator.o2", "xcomparator.xinv1.sn", "xcomparator.xinv2.sn",
+             "xcomparator.xlatch.s", "cmp")
+STACK_NODES = ("xcomparator.xlatch.mp",)
+PD_SUPPLY = 1.6
+
+
+def copy_column(copy, key):
+    if key == "cmp":
+        return "cmp" if copy == "low" else "high_cmp"
+    return f"x{copy}.{key}"
+
+
+def powerdown_files(ends=None, starts=None, currents_ua=None, window_s=1e-6, scale_f=1e-12, drop=()):
+    """ends and starts map (copy, key) to a level; every other node starts at its copy's rail and
+    ends at its clamp's rail."""
     if currents_ua is None:
         currents_ua = [0.21 + 0.5 * math.exp(-index / 2) for index in range(20)]
-    values = {"window_s": window_s, "supply": 1.6, **clamps}
-    values.update({f"current_{index}": -1e-6 * current for index, current in enumerate(currents_ua, 1)})
-    return log_text(values)
+    ends, starts = ends or {}, starts or {}
+    rows = len(currents_ua) + 1
+    times = [index * window_s for index in range(rows)]
+    columns = {"time": times}
+    for copy in ("low", "high"):
+        charge, total = [0.0], 0.0
+        for current in currents_ua:
+            total += 1e-6 * current * window_s / scale_f
+            charge.append(total)
+        columns[f"charge_{copy}"] = charge
+        start_rail = 0.0 if copy == "low" else PD_SUPPLY
+        for key in HIGH_NODES + LOW_NODES + STACK_NODES:
+            end = ends.get((copy, key), PD_SUPPLY if key in HIGH_NODES else 0.0)
+            start = starts.get((copy, key), start_rail)
+            values = [start + (end - start) * min(1.0, 4 * index / rows) for index in range(rows)]
+            columns[copy_column(copy, key)] = values
+    for name in drop:
+        del columns[name]
+    names = list(columns)
+    lines = [" " + " ".join(names)]
+    for row in range(rows):
+        lines.append(" " + " ".join(f"{columns[name][row]:.9e}" for name in names))
+    log = log_text({"supply": PD_SUPPLY, "window_s": window_s, "charge_scale_f": scale_f})
+    return {"run.log": log, "nodes.txt": "\n".join(lines) + "\n", "run.sp": POWERDOWN_NETLIST,
+            "cells.spice": POWERDOWN_CELLS}
 
 
 class PowerdownTest(FigureCase):
-    def test_worst_clamp_both_orders(self):
-        cases = (
-            ({"high_o3": 1.5995, "high_vpre": 1.6003, "low_o2": 0.0021, "low_nbias": -0.0002},
-             2.1, "low_o2"),
-            ({"low_o2": 0.0003, "high_o3": 1.5969, "low_nbias": 0.0011, "high_vpre": 1.6}, 3.1, "high_o3"),
-            ({"high_o3": 1.6002, "low_o2": -0.0004}, -0.2, "high_o3"),
-        )
-        for clamps, worst_mv, worst in cases:
-            with self.subTest(clamps=clamps):
-                result, figures = run_figures("powerdown", {"run.log": powerdown_log(clamps)})
-                self.assertEqual(result.returncode, 0, result.stderr)
-                self.assertAlmostEqual(figures["clamp_error_mv"], worst_mv, places=4)
-                self.assertIn(worst, result.stderr)
-
     def test_settled_current(self):
         # 0.5 uA decaying with a 2 us time constant onto 0.21 uA enters the 10% band after 7 windows
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001})})
+        figures = self.figures("powerdown", powerdown_files())
         self.assertAlmostEqual(figures["analog_current_ua"], 0.21 + 0.5 * math.exp(-19 / 2), places=6)
         self.assertAlmostEqual(figures["settle_us"], 7, places=6)
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=2e-6)})
+        figures = self.figures("powerdown", powerdown_files(window_s=2e-6))
         self.assertAlmostEqual(figures["settle_us"], 14, places=6)
+        self.assertAlmostEqual(figures["analog_current_ua"], 0.21 + 0.5 * math.exp(-19 / 2), places=6)
+        figures = self.figures("powerdown", powerdown_files(scale_f=1e-11))
+        self.assertAlmostEqual(figures["analog_current_ua"], 0.21 + 0.5 * math.exp(-19 / 2), places=6)
+
+    def test_larger_current_of_either_start(self):
+        for larger in ("low", "high"):
+            with self.subTest(larger=larger):
+                files = powerdown_files(currents_ua=[0.2] * 6)
+                table = files["nodes.txt"].splitlines()
+                names = table[0].split()
+                column = names.index(f"charge_{larger}")
+                rows = [line.split() for line in table[1:]]
+                for index, row in enumerate(rows):
+                    row[column] = f"{float(row[column]) * 1.5:.9e}"
+                files["nodes.txt"] = "\n".join([table[0]] + [" " + " ".join(row) for row in rows]) + "\n"
+                result, figures = run_figures("powerdown", files)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertAlmostEqual(figures["analog_current_ua"], 0.3, places=6)
+                self.assertAlmostEqual(figures[f"analog_current_{larger}_ua"], 0.3, places=6)
+                self.assertIn(f"from the {larger} start", result.stderr)
 
     def test_rising_and_flat_current(self):
         rising = [0.3 - 0.2 * math.exp(-index / 2) for index in range(20)]
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, rising)})
+        figures = self.figures("powerdown", powerdown_files(currents_ua=rising))
         self.assertAlmostEqual(figures["analog_current_ua"], rising[-1], places=6)
         self.assertAlmostEqual(figures["settle_us"], 4, places=6)
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2] * 4)})
+        figures = self.figures("powerdown", powerdown_files(currents_ua=[0.2] * 4))
         self.assertFigures(figures, {"analog_current_ua": 0.2, "settle_us": 0})
 
     def test_floor_of_band(self):
         # a 1.5 nA step is outside the 1 nA floor, a 0.5 nA one inside it
         tiny = [0.0021] * 5 + [0.0006] * 15
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        figures = self.figures("powerdown", powerdown_files(currents_ua=tiny))
         self.assertFigures(figures, {"analog_current_ua": 0.0006, "settle_us": 5}, places=7)
         tiny = [0.0011] * 5 + [0.0006] * 15
-        figures = self.figures("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, tiny)})
+        figures = self.figures("powerdown", powerdown_files(currents_ua=tiny))
         self.assertFigures(figures, {"settle_us": 0}, places=7)
 
     def test_moving_current_fails(self):
         falling = [0.1 + 0.5 * math.exp(-index / 8) for index in range(20)]
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, falling)}, "still moving")
+        self.fails("powerdown", powerdown_files(currents_ua=falling), "still moving")
         step = [0.2] * 10 + [0.4] * 9
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, step)}, "still moving")
+        self.fails("powerdown", powerdown_files(currents_ua=step), "still moving")
+
+    def test_nodes_apart(self):
+        figures = self.figures("powerdown", powerdown_files())
+        self.assertFigures(figures, {"nodes_apart": 0, "nodes_compared": 23})
+        # 11 mV apart counts and 9 mV does not, whichever start ends higher
+        for low, high in ((0.70, 0.711), (0.711, 0.70)):
+            with self.subTest(low=low, high=high):
+                ends = {("low", "xcomparator.xreference.xstage.sn"): low,
+                        ("high", "xcomparator.xreference.xstage.sn"): high,
+                        ("low", "xcomparator.xpreamp.g_ramp"): PD_SUPPLY - 0.009}
+                result, figures = run_figures("powerdown", powerdown_files(ends))
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual(figures["nodes_apart"], 1)
+                self.assertIn("nodes apart: xcomparator.xreference.xstage.sn", result.stderr)
+        ends = {("high", "xcomparator.o2"): 0.3, ("low", "vaz"): 0.5}
+        result, figures = run_figures("powerdown", powerdown_files(ends))
+        self.assertEqual(figures["nodes_apart"], 2)
+        self.assertIn("vaz", result.stderr)
+        self.assertIn("xcomparator.o2", result.stderr)
+
+    def test_latch_state_at_either_rail(self):
+        # The slave may keep opposite decisions from the two starts, but never a level between the rails
+        ends = {("high", "xcomparator.xlatch.s"): PD_SUPPLY, ("high", "xcomparator.xlatch.s_n"): 0.0,
+                ("high", "cmp"): PD_SUPPLY}
+        figures = self.figures("powerdown", powerdown_files(ends))
+        self.assertEqual(figures["nodes_apart"], 0)
+        for copy in ("low", "high"):
+            with self.subTest(copy=copy):
+                result, figures = run_figures("powerdown", powerdown_files({(copy, "cmp"): 0.8}))
+                self.assertEqual(figures["nodes_apart"], 1)
+                self.assertIn("cmp", result.stderr)
+
+    def test_stack_nodes_left_out(self):
+        ends = {("low", "xcomparator.xlatch.mp"): 0.3, ("high", "xcomparator.xlatch.mp"): 1.2}
+        result, figures = run_figures("powerdown", powerdown_files(ends))
+        self.assertEqual(figures["nodes_apart"], 0)
+        self.assertIn("series stacks in the latch and kit cells: xcomparator.xlatch.mp", result.stderr)
+
+    def test_worst_clamp_both_orders(self):
+        cases = (
+            ({("low", "xcomparator.o2"): 0.0021, ("high", "xcomparator.o3"): PD_SUPPLY - 0.0005}, 2.1,
+             "xcomparator.o2 of xlow"),
+            ({("low", "xcomparator.o2"): 0.0003, ("high", "xcomparator.o3"): PD_SUPPLY - 0.0031}, 3.1,
+             "xcomparator.o3 of xhigh"),
+        )
+        for ends, worst_mv, worst in cases:
+            with self.subTest(worst=worst):
+                result, figures = run_figures("powerdown", powerdown_files(ends))
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertAlmostEqual(figures["clamp_error_mv"], worst_mv, places=4)
+                self.assertIn(f"worst clamp: {worst}", result.stderr)
+
+    def test_bad_start_fails(self):
+        self.fails("powerdown", powerdown_files(starts={("high", "vaz"): 1.5}), "xhigh.vaz starts at 1.5 V")
+        self.fails("powerdown", powerdown_files(starts={("low", "cmp"): 0.02}), "cmp starts at 0.02 V")
 
     def test_bad_powerdown(self):
-        self.fails("powerdown", {"run.log": powerdown_log({})}, "no high_NODE")
-        self.fails("powerdown", {"run.log": powerdown_log({}) + "low_o2 = 0.0x1\n"}, "low_o2")
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}) + "current_7 = failed\n"},
-                   "current_7 failed")
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, [0.2])}, "at least 2")
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("current_3", "current_x")},
-                   "not numbered")
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}, window_s=0)}, "not positive")
-        self.fails("powerdown", {"run.log": powerdown_log({"low_o2": 0.001}).replace("window_s", "window")},
-                   "no value for window_s")
+        self.fails("powerdown", powerdown_files(drop=("xhigh.xcomparator.xinv2.sn",)),
+                   "no column xhigh.xcomparator.xinv2.sn")
+        self.fails("powerdown", powerdown_files(drop=("charge_low",)), "no column charge_low")
+        self.fails("powerdown", powerdown_files(currents_ua=[0.2]), "at least 2")
+        for name in ("nodes.txt", "cells.spice", "run.sp"):
+            with self.subTest(missing=name):
+                files = powerdown_files()
+                del files[name]
+                self.fails("powerdown", files, name)
+        edits = (
+            ("nodes.txt", "e+00", "e+0x0", "nodes.txt"),
+            ("run.sp", "Xhigh high_vdd", "Xother high_vdd", "no instance xhigh"),
+            ("cells.spice", ".subckt reference vdd vss out", ".subckt reference vdd out", "ports of reference"),
+            ("run.log", "window_s = 1.0000000000e-06", "window_s = failed", "window_s failed"),
+            ("run.log", "window_s = 1.0000000000e-06", "window_s = 0", "window_s 0 is not positive"),
+            ("run.log", "charge_scale_f = 1.0000000000e-12", "charge_scale_f = -1e-12",
+             "charge_scale_f -1e-12 is not positive"),
+            ("run.log", "window_s", "window", "no value for window_s"),
+            ("run.log", "1.0000000000e-06", "2.0000000000e-06", "not at 1 windows"),
+        )
+        for name, old, new, fragment in edits:
+            with self.subTest(edit=new):
+                files = powerdown_files()
+                self.assertIn(old, files[name])
+                files[name] = files[name].replace(old, new, 1)
+                self.fails("powerdown", files, fragment)
 
 
 class CommandLineTest(unittest.TestCase):
