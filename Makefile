@@ -4,6 +4,13 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
+# Magic, which signoff runs on the drawn core, crashes without a home folder, and a job may come
+# without one.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p '$(HOME)')
+endif
+
 IVERILOG_FLAGS := -g2012
 RTL := rtl/sequencer.sv
 CONFIG := signoff/havenslope.toml
@@ -80,12 +87,12 @@ test-logic: build/logic/sequencer_tb.vvp
 	@grep -qx 'reset_unknown_outputs = 0' build/logic/counts.log || { echo 'reset_test failed'; exit 1; }
 
 # SIGN-OFF
-# Every column bench needs the co-simulation build, so these calls build it first.
-sim: cosim
+# Every column bench needs the co-simulation build and the drawn preamp, so these calls build both first.
+sim: cosim layout
 	@test -n '$(BENCH)' || { echo 'name a bench: make sim BENCH=levels'; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j $(JOBS)
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 model: cosim layout
@@ -96,14 +103,14 @@ model: cosim layout
 CROSSINGS := ss_cold_lowrc,ff_hot_low_lowrc,fast_hot_dvdd_low,slow_cold_dvdd_low
 CROSSING_BENCHES := levels azloop delay offset wakeup powerdown
 
-crossings: cosim
+crossings: cosim layout
 	@for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim signoff/extra/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || status=1; \
 		grep '^row' build/crossings.$$bench.log; \
 	done; exit $${status:-0}
 
-offset-samples: cosim
+offset-samples: cosim layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,fast_hot --samples 30 -j $(JOBS) --out build/offset-samples
 
 # The power bench averages the sequencer's current over a window of each phase. This runs the whole
@@ -117,7 +124,7 @@ TT_VDD = $(shell $(PYTHON) -c "import tomllib; corners = tomllib.load(open('sign
 DEMO_AT = $(if $(VIN),--at level_1=$(VIN) --at level_2=$(VIN))
 DEMO_LEVELS = $(if $(VIN),$(VIN) V twice,the centres of codes 64 and 192)
 
-demo: cosim
+demo: cosim layout
 	@test -z '$(VIN)' || awk -v vin='$(VIN)' -v vdd='$(TT_VDD)' 'BEGIN { \
 		if (vin !~ /^([0-9]+\.?[0-9]*|\.[0-9]+)$$/ || vin + 0 > vdd + 0) { \
 			print "VIN must be a voltage from 0 to " vdd " V (VDD at tt), not " vin; exit 1 } }'
@@ -138,4 +145,4 @@ demo: cosim
 
 clean:
 	rm -rf build/cosim build/logic build/demo build/gds build/flow build/crossings build/crossings.*.log build/offset-samples \
-		build/logic-conversion
+		build/logic-conversion build/home
