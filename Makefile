@@ -134,11 +134,13 @@ demo: cosim layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 -j 1 --out build/demo/signoff $(DEMO_AT) \
 		> build/demo/convert.log 2>&1 || status=$$?; \
 	grep -q '^row convert_error' build/demo/convert.log || { cat build/demo/convert.log; exit 1; }; \
+	set -- build/demo/signoff/spec/convert/*/post.log; \
+	test -f "$$1" || { cat build/demo/convert.log; exit 1; }; \
 	awk -F ' = ' '/^code_/ { split($$1, name, "_"); code[name[2] + 0] = $$2; if (name[2] + 0 > count) count = name[2] + 0 } \
 		/^ideal_code_/ { split($$1, name, "_"); ideal[name[3] + 0] = $$2 } \
 		END { for (number = 1; number <= count; number++) \
 			printf "conversion %d: code %d, ideal %.1f\n", number, code[number], ideal[number] }' \
-		build/demo/signoff/spec/convert/*/post.log; \
+		"$$1"; \
 	grep '^row convert_error' build/demo/convert.log \
 		| sed 's/^row convert_error, /verdict (largest code error, at most the 3 LSB common offset plus 1 LSB): /'; \
 	exit $$status

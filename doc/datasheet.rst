@@ -218,9 +218,11 @@ pbias, vpre, vaz and vtrip are all within 1 mV of their final values 1.41 us (fa
 bias_en rises (transistors, model bench of the whole run at 1.4 V). The model leaves its comparator undecided until
 then.
 
-In power-down the bias is off, every node is clamped to a rail, the preset switches hold the gates at vpre and the
-code holds. The analog supply draws 0.108 uA at fast_hot and 0.091 uA at ff_hot_low_highrc once settled (limit 0.5 uA;
-transistors, whole run).
+In power-down the bias is off, every node is clamped to a rail or driven, the preset switches hold the gates at vpre
+and the code holds. Two columns started with every node at vss and at vdd end with no analog or gate-driving node more
+than 10 mV apart at slow_cold, fast_hot and ff_hot_low_highrc. The analog supply draws 0.111 uA at fast_hot and
+0.091 uA at ff_hot_low_highrc once settled, the larger of the two starts (limit 0.5 uA; transistors, powerdown runs
+of ``signoff sim``).
 
 Loads
 -----

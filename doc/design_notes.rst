@@ -387,6 +387,79 @@ crossings where the first cut failed (85 C at 1.4 V with ff and with fs, and sf 
 signoff/havenslope.toml, with own rows on the top residual and on the power-down current, and signoff/preamp.toml
 judges core_headroom at sf and ss, 0 C, 1.4 V as well.
 
+Trip reference in power-down
+----------------------------
+
+The replica of inverter 2 that sets vtrip had its bypass inputs tied off, and its power-down pull-up sat in
+trip_reference, a parent that the drawn column cannot hold. Its sp then lay between the off starving pfet and the off
+switch pfet. We ran the two-start powerdown bench (below) on that wiring with ``signoff sim signoff/havenslope.toml
+powerdown --samples 0`` at fast_hot and slow_cold. At fast_hot leakage pulled sp to vdd within the run and no node was
+apart, but at slow_cold sp ended at 1.461 V from the vss start and at 1.400 V from the vdd start (nodes_apart = 1).
+Only leakage acts on sp, and at slow_cold it is too small to bring sp to one level from both starts within 20 us.
+
+Fix: the pull-up is a device of second_stage (out to vdd, gate on pd_n), and the replica wires pd_n to bias_en and pd
+to vss. Its bypass pfet now holds sp at vdd, the pull-up holds vtrip, and sn follows vtrip through the switch nfet.
+The nfet bypass stays off, because with the input on the output it would conduct from vdd to vss. Inverter 2 in the
+comparator gets the same pull-up on o3, which its switch already drives high in power-down. The delay bench at tt
+moved by 0.04 to 0.06 ns (31.04 to 35.92 ns before, 31.08 to 35.98 ns after) and levels at tt read the same codes
+(1, 251, 65, 193, 129) before and after (``signoff sim ... --corner tt --samples 0`` on both trees). After the fix
+nodes_apart is 0 at every corner we ran (table below).
+
+Power-down from two starts
+--------------------------
+
+The powerdown bench runs two copies of the column on one sequencer, with the same column and ramp sources. Every node
+of one copy starts at vss and every node of the other at vdd (``.ic`` without ``uic``, so the operating point also
+puts the extracted core's unnamed resistor nodes at their rail). After 20 us we compare every node of the two copies.
+The node list comes from the netlist that ran, so a node added later is compared without any edit, and a node that did
+not start at its rail stops the bench. ``scripts/powerdown_starts.py`` writes the ``.ic`` lines from the circuits, and
+a unit test fails when they are out of date.
+
+- The inner nodes of series stacks in the latch and the kit's cells are left out, because they may sit between two
+  off devices as in any CMOS gate. The latch has eight of them; the kit's buffer has none.
+- The latch's slave keeps its last decision through power-down, so s, s_n and cmp end at opposite rails from the two
+  starts. They count only if one of them ends more than 10 mV from a rail.
+- The closest pair is the preamp's tail, which the pair holds only in subthreshold: 3.9 mV apart at tt and 5.0 mV at
+  slow_cold, both still rising by 1.2 to 1.5 mV per us at the end of the run.
+
+Each supply's current is integrated on a bench capacitor and the table is kept at 1 us steps, so the windows are
+exact while the saved data stays small. The bench reports the larger of the two starts' settled currents. It took
+about 2 min of CPU time a corner on this machine, against 1 min 44 s to 1 min 48 s for the single-start bench of
+40 us at fast_hot. The maximum step is 5 ns, because the clock's breakpoints set most of the steps anyway. Against a
+1 ns step it gave the same figures to five digits at tt, slow_cold and fast_hot and saved 7 to 13%, and KLU saved
+nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current, vss start / vdd start (uA)
+     - nodes compared, apart
+     - worst clamp
+     - CPU time
+   * - tt
+     - 0.00061 / 0.00060
+     - 85, 0
+     - 0.02 mV
+     - 1 min 55 s
+   * - slow_cold
+     - 0.00013 / 0.00012
+     - 85, 0
+     - 0.002 mV
+     - 2 min 12 s
+   * - fast_hot
+     - 0.111 / 0.108
+     - 85, 0
+     - 3.9 mV (plate_ramp)
+     - 2 min 5 s
+   * - ff_hot_low_highrc
+     - 0.091 / 0.088
+     - 85, 0
+     - 4.8 mV
+     - 2 min 7 s
+
+The vss start settles to a current 2% above the vdd start's at fast_hot, which the row takes.
+
 Offset samples at tt and fast_hot
 ---------------------------------
 
@@ -485,3 +558,12 @@ LSB from the mean. The limit of 1 LSB is met by 1/256 LSB. A level-dependent del
 ff_hot_low_highrc or fs_hot_low would move part of the range to k + 2 and fail the row. We keep the sequencer's
 latency as it is, because the transistor rows (levels, convert, wakeup) hold with it at every corner, and a change
 of latency would move the common offset of every bench.
+
+Demo in a fresh clone
+---------------------
+
+``make demo`` in a fresh clone stopped because signoff found no ``build/gds/preamp.gds``, and the demo's awk then
+failed on the missing post.log. With HOME unset, Magic crashed during the extraction. The demo and every target that
+runs signoff now draw the preamp first, the demo prints signoff's log when a run leaves no post.log, and the Makefile
+gives HOME a folder under build when it is unset or empty. In a fresh clone of this branch, ``env -u HOME make demo``
+read 65 and 193 for 64.0 and 192.0, and ``HOME= make demo VIN=0.5`` read 84 twice for 83.7.

@@ -54,7 +54,8 @@ preamp extracted from its layout, at the corners that each row names.
      - serious
      - The preamp has its own o1 pull-up on bias_en, and each gain stage bypasses its starving devices in power-down.
      - powerdown prints the settled current and every clamped node. Whole run at fast_hot: 0.108 uA; crossing runs:
-       the worst clamped node (plate_ramp) within 9.2 mV of its rail.
+       the worst clamped node (plate_ramp) within 9.2 mV of its rail. Since DR11 the bench also compares every node
+       of two columns started from opposite rails.
    * - DR6
      - The preset dumps the plates' and Chold's charge into the reference taps, so a conversion depends on the one
        before.
@@ -199,3 +200,11 @@ of 2026-12-25, whose table is in the design notes.
        itself cannot print a hint.
      - ``make demo`` and ``make demo VIN=0.5`` at tt: 65 and 193 for 64.0 and 192.0, then 84 and 84 for 83.7;
        ``make demo VIN=2`` stops with the range.
+   * - DR11
+     - trip_reference's pull-up sat in a parent that the drawn column cannot hold, and the replica's sp lay between
+       two off pfets.
+     - serious
+     - The pull-up is in second_stage, the replica's pd_n is bias_en and its pd is vss, and trip_reference is wiring
+       only.
+     - powerdown runs from two starts: before the fix sp ended 61 mV apart at slow_cold; after it nodes_apart is 0 of
+       85 at tt, slow_cold, fast_hot and ff_hot_low_highrc (design notes, "Trip reference in power-down").
