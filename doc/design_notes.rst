@@ -565,5 +565,6 @@ Demo in a fresh clone
 ``make demo`` in a fresh clone stopped because signoff found no ``build/gds/preamp.gds``, and the demo's awk then
 failed on the missing post.log. With HOME unset, Magic crashed during the extraction. The demo and every target that
 runs signoff now draw the preamp first, the demo prints signoff's log when a run leaves no post.log, and the Makefile
-gives HOME a folder under build when it is unset or empty. In a fresh clone of this branch, ``env -u HOME make demo``
-read 65 and 193 for 64.0 and 192.0, and ``HOME= make demo VIN=0.5`` read 84 twice for 83.7.
+gives HOME a folder under build when it is unset or empty. In fresh clones of this branch, ``env -u HOME make demo``
+and ``HOME= make demo`` each read 65 and 193 for 64.0 and 192.0, and ``HOME= make demo VIN=0.5`` read 84 twice for
+83.7.
