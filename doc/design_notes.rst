@@ -419,8 +419,8 @@ a unit test fails when they are out of date.
   off devices as in any CMOS gate. The latch has eight of them; the kit's buffer has none.
 - The latch's slave keeps its last decision through power-down, so s, s_n and cmp end at opposite rails from the two
   starts. They count only if one of them ends more than 10 mV from a rail.
-- The closest pair is the preamp's tail, which the pair holds only in subthreshold: 3.9 mV apart at tt and 5.0 mV at
-  slow_cold, both still rising by 1.2 to 1.5 mV per us at the end of the run.
+- The closest pair is the preamp's tail, which the pair holds only in subthreshold: 3.9 mV apart at tt, 5.0 mV at
+  slow_cold and 3.7 mV at sf_cold_low, both still rising by 1.2 to 1.5 mV per us at the end of the run.
 
 Each supply's current is integrated on a bench capacitor and the table is kept at 1 us steps, so the windows are
 exact while the saved data stays small. The bench reports the larger of the two starts' settled currents. It took
@@ -457,8 +457,20 @@ nothing.
      - 85, 0
      - 4.8 mV
      - 2 min 7 s
+   * - fs_hot_low
+     - 0.188 / 0.184
+     - 85, 0
+     - 11.6 mV (plate_ramp)
+     - 2 min 24 s
+   * - sf_cold_low
+     - 0.00013 / 0.00013
+     - 85, 0
+     - 0.002 mV
+     - 2 min 23 s
 
-The vss start settles to a current 2% above the vdd start's at fast_hot, which the row takes.
+The vss start settles to a current 2% above the vdd start's at fast_hot, which the row takes. At fs_hot_low the plate
+auto-zero pfet holds plate_ramp 11.6 mV below vdd against the lvt plate switch's leakage into the ramp at 20 mV, the
+same from both starts. The nodes_apart row runs at slow_cold, fast_hot and ff_hot_low_highrc.
 
 Offset samples at tt and fast_hot
 ---------------------------------

@@ -562,6 +562,7 @@ COMMENT = re.compile(r"\s[$;].*")
 BRACES = re.compile(r"\{[^{}]*\}")
 TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__[np]fet")
 KIT_CELL_PREFIX = "sky130_fd_sc_"
+KIT_DEVICE_PREFIX = "sky130_fd_pr__"  # the kit's devices are subcircuits of its model files
 
 
 def spice_lines(path, deck):
@@ -685,6 +686,8 @@ def flatten(netlist, instance):
                     raise FigureError(f"{path}.{name} has {len(names)} nodes for the "
                                       f"{len(child_ports)} ports of {child}")
                 expand(child, f"{path}.{name}", dict(zip(child_ports, names)))
+            elif name.startswith("x") and not child.startswith(KIT_DEVICE_PREFIX):
+                raise FigureError(f"{path}.{name} instantiates {child}, which the netlist does not define")
             elif child and TRANSISTOR_MODEL.match(child) and len(names) == 4:
                 drain, gate, source, _ = names
                 node(drain).channels += 1
@@ -811,7 +814,7 @@ def powerdown_figures(folder):
             first = table.column(name)[0]
             if abs(first - rails[start]) > START_V:
                 raise FigureError(f"{table.path}: {name} starts at {first:.4g} V, not at {start}")
-    (low_counted, low_state, low_out), (high_counted, high_state, high_out) = copies["low"], copies["high"]
+    (low_counted, low_state, low_out), (high_counted, high_state, _) = copies["low"], copies["high"]
     if low_counted.keys() != high_counted.keys() or low_state.keys() != high_state.keys():
         raise FigureError(f"{netlist.path}: xlow and xhigh do not hold the same nodes")
 

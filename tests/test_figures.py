@@ -818,6 +818,8 @@ class PowerdownTest(FigureCase):
         edits = (
             ("nodes.txt", "e+00", "e+0x0", "nodes.txt"),
             ("run.sp", "Xhigh high_vdd", "Xother high_vdd", "no instance xhigh"),
+            ("run.sp", "Xlatch vdd vss o3 cmp latch", "Xlatch vdd vss o3 cmp cell", "cell, which the netlist"),
+            ("cells.spice", "R3 o1 vdd 1", "Q3 o1 vdd 1", "cannot read element q3"),
             ("cells.spice", ".subckt reference vdd vss out", ".subckt reference vdd out", "ports of reference"),
             ("run.log", "window_s = 1.0000000000e-06", "window_s = failed", "window_s failed"),
             ("run.log", "window_s = 1.0000000000e-06", "window_s = 0", "window_s 0 is not positive"),
