@@ -76,7 +76,9 @@ test-logic: build/logic/sequencer_tb.vvp
 	$(PYTHON) scripts/logic_bench.py build/logic > build/logic/counts.log
 	@cat build/logic/sequencer_tb.log build/logic/counts.log
 	@grep -qx 'failures = 0' build/logic/sequencer_tb.log || { echo 'sequencer_tb failed'; exit 1; }
+	@grep -qx 'overlaps = 0' build/logic/sequencer_tb.log || { echo 'sequencer_tb found overlapping switches'; exit 1; }
 	@grep -qx 'failures = 0' build/logic/counts.log || { echo 'havenslope_tb failed'; exit 1; }
+	@grep -qx 'overlaps = 0' build/logic/counts.log || { echo 'havenslope_tb found overlapping switches'; exit 1; }
 	@grep -qx 'reset_unknown_outputs = 0' build/logic/counts.log || { echo 'reset_test failed'; exit 1; }
 
 # SIGN-OFF

@@ -485,3 +485,50 @@ LSB from the mean. The limit of 1 LSB is met by 1/256 LSB. A level-dependent del
 ff_hot_low_highrc or fs_hot_low would move part of the range to k + 2 and fail the row. We keep the sequencer's
 latency as it is, because the transistor rows (levels, convert, wakeup) hold with it at every corner, and a change
 of latency would move the common offset of every bench.
+
+Clock gates folded by synthesis
+-------------------------------
+
+The first gated sequencer wrote the root clock gate and the gates below it as RTL latches and ANDs, with each lower
+gate clocked from the root gate's output. Yosys merged every lower AND with the root one into an and3 on the clock
+port, so the port drove three gates and a latch, and the clock tree's latency balancing put 17 clkbuf_2 on the raw
+clock (``make flow``, first gated RTL). Those buffers switch in power-down as well. Synthesis now takes the kit's
+sky130_fd_sc_hd__dlclkp_1 for each gate (the clock_gate module under ``SYNTHESIS``), and every simulation keeps the
+latch and AND that the cell stands for, so the clock port drives one cell. The latch clock's gate stays an RTL latch
+with its reset, because the reset test needs latch_clk known while clk is still unknown.
+
+Latency balancing behind the root gate
+--------------------------------------
+
+With the step counter on the root gate's output and every other register one gate further down, the clock tree
+synthesis balanced the two with 19 delay buffers behind the root gate, which switch on every edge of a conversion.
+The step counter now has a gate of its own, enabled when the count changes, so every register sits one gate below
+the root, and the flow's CTS_ARGS add ``-no_insertion_delay``. ``make flow`` then gave no delay buffers in the clock
+tree and 12 clock buffers in all.
+
+cmp in a gate's enable
+----------------------
+
+With found and result among the control registers, the enable of their gate depended on cmp, which arrives half a
+period into the cycle. The gate's latch then borrowed 2.5 ns at ss_100C_1v40, and OpenSTA reported a setup slack of
+exactly 0 ns, a figure that hides the real margin. The crossing capture now has its own gate, enabled while the ramp
+runs before the crossing and on the edge that starts a conversion, so cmp meets flip-flops only. The flow's setup
+slack at ss_100C_1v40 became 1.46 ns.
+
+Escaped dots in the SPEF
+------------------------
+
+The flattened clock_gate module leaves nets such as capture_gate.clk, which the SPEF writes as ``capture_gate\.clk``
+and the CDL bare. The power bench found nets of the SPEF that were not in the netlist and stopped. scripts/power.py
+now drops the escape before a dot, and keeps the escaped brackets, which the CDL keeps too.
+
+Power-down entry in one edge
+----------------------------
+
+The sequencer as it stood moved every switch to its power-down state on the edge that sampled pd, so plate_az and
+the hold preset closed on the same edge on which plate_sig and the loop opened. The logic bench that enters
+power-down at every step, with a pd of one clock and of six, counted 632 overlapping edges and 919 failures on it
+(sequencer_tb, run while the bench was written). The entry now takes two edges. The first opens plate_sig and the loop and stops the latch clock, the second closes
+plate_az and the hold presets whatever pd has done since, and closes the preset and opens the bias only if pd is
+still high. Idle closes the preset one edge after plate_az and the hold presets. Both benches now count 0 overlaps
+and 0 failures.

@@ -18,6 +18,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v40.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v65.lib
 
+# CLOCK TREE
+# The clock tree's latency balancing put about twenty buffers behind the root clock gate, all
+# switching on every edge of a conversion. Every register sits one gate below the root, so the
+# balancing is turned off and hold repair covers what skew remains.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # FLOORPLAN AND REPAIR
 export CORE_UTILIZATION = 40
 # Hold repair aims 0.1 ns above zero, to leave a margin for what detailed routing changes.

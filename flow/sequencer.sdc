@@ -21,11 +21,11 @@ set_input_delay -clock clk -min 0.0 [get_ports cmp]
 
 # RESET
 # rst_n is asserted asynchronously and released by a synchroniser outside the macro. On the first
-# edge after release only bias_en and bias_en_n change, and every other register and the clock
-# gate latch load their reset values again. A release that misses removal can therefore only
-# delay bias_en or bias_en_n by one clock. The release keeps a bound of half a period from the
-# port to every reset pin and to the gate latch's enable, and no hold, removal or clock gating
-# hold check from rst_n is timed.
+# edge after release only bias_en and bias_en_n change, and every other register and the latch
+# clock's gate latch take no edge or load their reset values again. A release that misses removal
+# can therefore only delay bias_en or bias_en_n by one clock. The release keeps a bound of half a
+# period from the port to every reset pin and to every clock gate's enable, and no hold, removal
+# or clock gating hold check from rst_n is timed.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] [expr 0.5 * $period]
 set_false_path -hold -from [get_ports rst_n]

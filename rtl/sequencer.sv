@@ -46,36 +46,36 @@ module sequencer (
     // latch and register clocks plus one clock of nominal comparator delay
     localparam logic [8:0] LATENCY        = RAMP_START + 9'd3;
 
-    localparam logic [6:0] WAKE_LAST      = 7'd127;  // ready 128 clocks after bias_en
+    localparam logic [8:0] WAKE_LAST      = 9'd127;  // ready 128 clocks after bias_en
 
     // bias_en, preset, plate_az, plate_sig, hold_pre, hold_ref_az, loop_closed
     localparam logic [6:0] SWITCHES_PD    = 7'b0110110;
 
     // STATE
-    logic [8:0] step;                  // edges since start was sampled
+    logic [8:0] step;                  // wake-up count, then edges since start was sampled
     logic       busy;
-    logic [6:0] wake;
     logic       ramp_phase;            // latch clock enable
     logic       found;
     logic [7:0] result;
     logic [6:0] switches;
+    logic       entry;                 // first edge of power-down entry taken
 
     logic [8:0] step_d;
     logic       busy_d;
-    logic [6:0] wake_d;
     logic       ready_d;
     logic       valid_d;
     logic [7:0] code_d;
     logic       ramp_phase_d;
     logic       found_d;
     logic [7:0] result_d;
+    logic       entry_d;
     logic       bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d;
 
     logic [8:0] next_step;
     logic       accept;
 
     assign next_step = step + 9'd1;
-    assign accept    = start && ready && (!busy || next_step == LAST_STEP);
+    assign accept    = start && ready && !pd && (!busy || next_step == LAST_STEP);
 
     function automatic logic [7:0] saturate(input logic [8:0] decision_edge);
         if (decision_edge <= LATENCY)
@@ -90,29 +90,37 @@ module sequencer (
     always_comb begin
         step_d       = step;
         busy_d       = busy;
-        wake_d       = wake;
         ready_d      = ready;
         valid_d      = valid;
         code_d       = code;
         ramp_phase_d = ramp_phase;
         found_d      = found;
         result_d     = result;
+        entry_d      = 1'b0;
         {bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d} = switches;
 
-        if (pd) begin
-            {bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d} = SWITCHES_PD;
-            busy_d       = 1'b0;
-            step_d       = 9'd0;
-            wake_d       = 7'd0;
-            ready_d      = 1'b0;
-            ramp_phase_d = 1'b0;
+        if (entry) begin
+            // second edge of power-down entry, whatever pd is now
+            {plate_az_d, hold_pre_d, hold_ref_d} = 3'b111;
+            if (pd)
+                {bias_d, preset_d} = 2'b01;
+        end else if (pd) begin
+            // first edge: off the column, the ramp and the loop before anything closes
+            if (bias_en) begin
+                {plate_sig_d, loop_d} = 2'b00;
+                busy_d       = 1'b0;
+                step_d       = 9'd0;
+                ready_d      = 1'b0;
+                ramp_phase_d = 1'b0;
+                entry_d      = 1'b1;
+            end
         end else begin
             bias_d = 1'b1;
 
-            // wake-up timer
+            // wake-up count
             if (bias_en && !ready) begin
-                wake_d = wake + 7'd1;
-                if (wake == WAKE_LAST)
+                step_d = next_step;
+                if (step == WAKE_LAST)
                     ready_d = 1'b1;
             end
 
@@ -140,7 +148,9 @@ module sequencer (
                     default: ;
                 endcase
             end else begin
-                preset_d = 1'b1;
+                // the gates are preset only once the plates and hold sit on vaz
+                {plate_az_d, hold_pre_d, hold_ref_d} = 3'b111;
+                preset_d = plate_az && hold_pre && hold_ref_az;
             end
 
             // crossing capture
@@ -159,31 +169,82 @@ module sequencer (
         end
     end
 
+    // CLOCK GATES
+    // The root gate closes once power-down is complete (bias_en low) and opens
+    // for the edge that samples pd low. Below it, the step counter and the
+    // control registers take an edge only when they change, and the crossing
+    // capture only while it waits for the crossing or a conversion starts.
+    // Every register sits one gate below the root, so the clock tree needs no
+    // delay to balance them.
+    logic root_clk, step_clk, control_clk, capture_clk;
+    logic control_change, capture_wait;
+
+    clock_gate root_gate (.clk(clk), .enable(!pd || bias_en), .gated(root_clk));
+
+    clock_gate step_gate (.clk(root_clk), .enable(step_d != step), .gated(step_clk));
+
+    // code changes only on edges that also change valid
+    assign control_change = {bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d} != switches
+                            || busy_d != busy || ready_d != ready || valid_d != valid
+                            || ramp_phase_d != ramp_phase || entry_d != entry;
+
+    clock_gate control_gate (.clk(root_clk), .enable(control_change), .gated(control_clk));
+
+    // cmp stays out of every enable, so that it meets a register and not a latch
+    assign capture_wait = (ramp_phase && !found) || accept;
+
+    clock_gate capture_gate (.clk(root_clk), .enable(capture_wait), .gated(capture_clk));
+
+    // LATCH CLOCK GATE
+    // pd is included so that the edge which samples power-down gives no pulse.
+    // The reset keeps latch_clk low while clk is still unknown.
+    logic latch_open;
+
+    always_latch begin
+        if (!rst_n)
+            latch_open = 1'b0;
+        else if (!root_clk)
+            latch_open = ramp_phase && !pd;
+    end
+
+    assign latch_clk = root_clk & latch_open;
+
     // REGISTERS
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge step_clk or negedge rst_n) begin
+        if (!rst_n)
+            step <= 9'd0;
+        else
+            step <= step_d;
+    end
+
+    always_ff @(posedge capture_clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= 9'd0;
+            found  <= 1'b0;
+            result <= 8'd0;
+        end else begin
+            found  <= found_d;
+            result <= result_d;
+        end
+    end
+
+    always_ff @(posedge control_clk or negedge rst_n) begin
+        if (!rst_n) begin
             busy       <= 1'b0;
-            wake       <= 7'd0;
             ready      <= 1'b0;
             valid      <= 1'b0;
             code       <= 8'd0;
             ramp_phase <= 1'b0;
-            found      <= 1'b0;
-            result     <= 8'd0;
+            entry      <= 1'b0;
             switches   <= SWITCHES_PD;
             {bias_en_n, preset_n, plate_az_n, plate_sig_n, hold_pre_n, hold_ref_az_n, loop_closed_n}
                        <= ~SWITCHES_PD;
         end else begin
-            step       <= step_d;
             busy       <= busy_d;
-            wake       <= wake_d;
             ready      <= ready_d;
             valid      <= valid_d;
             code       <= code_d;
             ramp_phase <= ramp_phase_d;
-            found      <= found_d;
-            result     <= result_d;
+            entry      <= entry_d;
             switches   <= {bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d};
             {bias_en_n, preset_n, plate_az_n, plate_sig_n, hold_pre_n, hold_ref_az_n, loop_closed_n}
                        <= ~{bias_d, preset_d, plate_az_d, plate_sig_d, hold_pre_d, hold_ref_d, loop_d};
@@ -192,19 +253,28 @@ module sequencer (
 
     assign {bias_en, preset, plate_az, plate_sig, hold_pre, hold_ref_az, loop_closed} = switches;
 
-    // LATCH CLOCK GATE
-    // The enable is taken while clk is low, so a change of ramp_phase or pd can
-    // never cut or start a pulse part way. pd is included so that the edge which
-    // samples power-down gives no pulse.
-    logic gate_open;
+endmodule
 
-    always_latch begin
-        if (!rst_n)
-            gate_open = 1'b0;
-        else if (!clk)
-            gate_open = ramp_phase && !pd;
-    end
 
-    assign latch_clk = clk & gate_open;
+// Latch-based clock gate, transparent while clk is low. Synthesis takes the
+// kit's integrated gate, so that no tool folds the AND into the gates below it
+// and the clock port drives one cell.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic open;
+
+    always_latch
+        if (!clk)
+            open = enable;
+
+    assign gated = clk & open;
+`endif
 
 endmodule

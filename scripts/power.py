@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from figures import FigureError, RunLog, parse_number, report
@@ -59,6 +60,15 @@ CONVERSION_EDGES = [
     ("valid", "rise", START_EDGE + 327),
     ("plate_az", "rise", START_EDGE + 328),
 ]
+# POWER-DOWN RUN
+# pd stays high from reset while clk runs, so the root clock gate stays shut and the window sees only
+# its clock pin and leakage. The window spans whole clocks, well after the reset's release.
+PD_WINDOW = (10, 40)
+PD_IDLE_EDGE = PD_WINDOW[1] + 100    # wake-up, start and cmp come after the run ends
+PD_LOW = ("bias_en", "preset_n", "plate_az_n", "plate_sig", "hold_pre_n", "hold_ref_az_n", "loop_closed",
+          "ready", "latch_clk")
+PD_HIGH = ("bias_en_n", "preset", "plate_az", "plate_sig_n", "hold_pre", "hold_ref_az", "loop_closed_n")
+
 OUTPUT_DELAY_S = CLOCK_S / 2       # latest output edge after its clock edge
 CODE_SAMPLE_S = CLOCK_S / 2        # after the clock edge that raises valid
 
@@ -169,6 +179,9 @@ def net_capacitances(spef_text, where="SPEF"):
                 if name not in names:
                     raise PowerError(f"{where}: line {number}: {name} is not in the name map")
                 name = names[name]
+            # The SPEF escapes the dot of a flattened module's net, which the CDL writes bare. Its
+            # escaped brackets stay, as the CDL keeps them.
+            name = name.replace("\\.", ".")
             if unit is None:
                 raise PowerError(f"{where}: line {number}: a net comes before the capacitance unit")
             total = parse_number(fields[2], f"{where}: line {number}") * unit
@@ -254,12 +267,18 @@ def window_bounds(name):
     return (first + 0.25) * CLOCK_S, (last + 0.25) * CLOCK_S
 
 
-def gates_deck(header, cells, netlist, instance, whole):
+def gates_deck(header, cells, netlist, instance, kind):
     waveforms = " ".join(f"v({name})" for name in SIGNALS)
     conversion_end = START_EDGE + CONVERSION_CLOCKS
-    stop_edge = conversion_end + 2 if whole else WINDOWS["ramp"][1] + 1
+    titles = {"windows": "", "conversion": ", one whole conversion", "power_down": ", in power-down with clk running"}
+    if kind == "power_down":
+        stop_edge = PD_WINDOW[1] + 1
+        wake_edge = start_edge = cross_edge = PD_IDLE_EDGE
+    else:
+        stop_edge = conversion_end + 2 if kind == "conversion" else WINDOWS["ramp"][1] + 1
+        wake_edge, start_edge, cross_edge = WAKE_EDGE, START_EDGE, START_EDGE + CROSS_STEP
     lines = [
-        "havenslope power: the routed sequencer on transistors" + (", one whole conversion" if whole else ""),
+        "havenslope power: the routed sequencer on transistors" + titles[kind],
         f".include {header}",
         f".include {cells}",
         f".include {netlist}",
@@ -267,16 +286,16 @@ def gates_deck(header, cells, netlist, instance, whole):
         "* SCHEDULE",
         ".param tclk = 20n",
         ".param tedge = 100p",
-        f".param wake_edge = {WAKE_EDGE}",
-        f".param start_edge = {START_EDGE}",
-        f".param cross_edge = {START_EDGE + CROSS_STEP}",
+        f".param wake_edge = {wake_edge}",
+        f".param start_edge = {start_edge}",
+        f".param cross_edge = {cross_edge}",
         "",
         instance,
         f".include {ROOT / 'benches' / 'power' / 'gates.spice'}",
         "",
         "* KLU runs this netlist about twice as fast as the default solver.",
         ".options klu",
-        f".save i(vdvdd) {waveforms}",
+        f".save i(vdvdd) i(vload) {waveforms}",
         f".tran 1n {stop_edge * CLOCK_S:.6g} 0 5n",
         ".csparam half_supply = {dvdd/2}",
         "",
@@ -287,13 +306,22 @@ def gates_deck(header, cells, netlist, instance, whole):
         "run",
         "print half_supply",
     ]
-    for name in WINDOWS:
-        start, stop = window_bounds(name)
-        lines.append(f"meas tran {name}_average_a avg i(vdvdd) from={start:.6g} to={stop:.6g}")
-    edges = WINDOW_EDGES + (CONVERSION_EDGES if whole else [])
-    for signal, direction, edge in edges:
-        lines.append(f"meas tran {signal}_{direction}_s when v({signal})=$&half_supply {direction}=1")
-    if whole:
+    if kind == "power_down":
+        start, stop = [(edge + 0.25) * CLOCK_S for edge in PD_WINDOW]
+        lines.append(f"meas tran pd_average_a avg i(vdvdd) from={start:.6g} to={stop:.6g}")
+        lines.append(f"meas tran pd_buffers_average_a avg i(vload) from={start:.6g} to={stop:.6g}")
+        for signal in PD_LOW:
+            lines.append(f"meas tran {signal}_max max v({signal}) from={start:.6g} to={stop:.6g}")
+        for signal in PD_HIGH:
+            lines.append(f"meas tran {signal}_min min v({signal}) from={start:.6g} to={stop:.6g}")
+    else:
+        for name in WINDOWS:
+            start, stop = window_bounds(name)
+            lines.append(f"meas tran {name}_average_a avg i(vdvdd) from={start:.6g} to={stop:.6g}")
+        edges = WINDOW_EDGES + (CONVERSION_EDGES if kind == "conversion" else [])
+        for signal, direction, edge in edges:
+            lines.append(f"meas tran {signal}_{direction}_s when v({signal})=$&half_supply {direction}=1")
+    if kind == "conversion":
         lines.append(f"meas tran conversion_average_a avg i(vdvdd) from={edge_time(START_EDGE):.6g} "
                      f"to={edge_time(conversion_end):.6g}")
         sample = edge_time(START_EDGE + 327) + CODE_SAMPLE_S
@@ -337,19 +365,28 @@ def check_log(path, returncode):
         raise PowerError(f"{path}: ngspice exited with {returncode}")
 
 
-def run_decks(decks):
-    processes = []
+# The first deck runs longest, so it starts first and the others follow one another beside it.
+POLL_S = 1.0
+
+
+def run_decks(decks, parallel=2):
+    waiting = list(decks)
+    running, finished = [], []
     try:
-        for deck in decks:
-            processes.append((start_ngspice(deck, deck.with_suffix(".log")), deck.with_suffix(".log")))
-        for process, _ in processes:
-            process.wait()
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                deck = waiting.pop(0)
+                running.append((start_ngspice(deck, deck.with_suffix(".log")), deck.with_suffix(".log")))
+            time.sleep(POLL_S)
+            for entry in [entry for entry in running if entry[0].poll() is not None]:
+                running.remove(entry)
+                finished.append(entry)
     finally:
-        for process, _ in processes:
+        for process, _ in running:
             if process.poll() is None:
                 process.kill()
                 process.wait()
-    for process, log in processes:
+    for process, log in finished:
         check_log(log, process.returncode)
 
 
@@ -383,6 +420,23 @@ def netlist_figures(log):
     return figures
 
 
+def power_down_figures(log):
+    threshold = log.value("half_supply")
+    for signal in PD_LOW:
+        if log.value(f"{signal}_max") > threshold:
+            raise PowerError(f"{log.path}: {signal} rises above half the supply in power-down")
+    for signal in PD_HIGH:
+        if log.value(f"{signal}_min") < threshold:
+            raise PowerError(f"{log.path}: {signal} falls below half the supply in power-down")
+    netlist = supply_current_ua(log, "pd_average_a")
+    buffers = supply_current_ua(log, "pd_buffers_average_a")
+    return [
+        ("logic_pd_current_ua", netlist + buffers),
+        ("logic_pd_netlist_current_ua", netlist),
+        ("logic_pd_buffers_current_ua", buffers),
+    ]
+
+
 def read_code(log):
     threshold = log.value("half_supply")
     if threshold <= 0:
@@ -401,7 +455,7 @@ def bench_figures(folder):
         ("analog_current_ua", analog),
         ("logic_current_ua", buffers + netlist),
         ("logic_buffers_current_ua", buffers),
-    ] + figures
+    ] + figures + power_down_figures(RunLog(folder, "gates_pd.log"))
 
 
 def conversion_figures(folder):
@@ -435,7 +489,7 @@ def environment_path(name, hint="run this through signoff"):
     return Path(value)
 
 
-def write_gates_deck(folder, whole):
+def write_gates_decks(folder, kinds):
     netlist_path = required_file(ROUTED_NETLIST, "run make flow first")
     parasitics_path = required_file(ROUTED_PARASITICS, "run make flow first")
     kit = required_file(environment_path("PDK_ROOT", "name the kits' folder") / KIT_CELLS,
@@ -450,9 +504,12 @@ def write_gates_deck(folder, whole):
     routed = folder / "sequencer_routed.spice"
     routed.write_text(netlist.with_capacitors(capacitances))
 
-    deck = folder / "gates.sp"
-    deck.write_text(gates_deck(environment_path("SIGNOFF_HEADER"), cells, routed, netlist.instance(), whole))
-    return deck
+    decks = []
+    for kind in kinds:
+        deck = folder / ("gates_pd.sp" if kind == "power_down" else "gates.sp")
+        deck.write_text(gates_deck(environment_path("SIGNOFF_HEADER"), cells, routed, netlist.instance(), kind))
+        decks.append(deck)
+    return decks
 
 
 def write_column_deck(folder):
@@ -465,9 +522,11 @@ def write_column_deck(folder):
 
 def measure(whole):
     folder = environment_path("SIGNOFF_DIR")
-    decks = [write_gates_deck(folder, whole)]
-    if not whole:
-        decks.append(write_column_deck(folder))
+    if whole:
+        decks = write_gates_decks(folder, ["conversion"])
+    else:
+        gates, power_down = write_gates_decks(folder, ["windows", "power_down"])
+        decks = [gates, write_column_deck(folder), power_down]
     run_decks(decks)
     return conversion_figures(folder) if whole else bench_figures(folder)
 

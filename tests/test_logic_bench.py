@@ -16,9 +16,10 @@ class ReadCount(unittest.TestCase):
         self.assertEqual(logic_bench.read_count(text, "failures"), 2)
 
     def test_other_figure_is_not_read(self):
-        text = "reset_unknown_outputs = 3\nfailures = 0\n"
+        text = "reset_unknown_outputs = 3\nfailures = 0\noverlaps = 7\n"
         self.assertEqual(logic_bench.read_count(text, "failures"), 0)
         self.assertEqual(logic_bench.read_count(text, "reset_unknown_outputs"), 3)
+        self.assertEqual(logic_bench.read_count(text, "overlaps"), 7)
 
     def test_bad_logs_fail(self):
         cases = {
@@ -32,18 +33,90 @@ class ReadCount(unittest.TestCase):
             with self.subTest(name), self.assertRaises(logic_bench.BenchError):
                 logic_bench.read_count(text, "failures")
 
+    def test_band_ends(self):
+        text = "band_low_ns = 10.000\nband_high_ns = 30.500\n"
+        self.assertEqual(logic_bench.read_ns(text, "band_low_ns"), 10.0)
+        self.assertEqual(logic_bench.read_ns(text, "band_high_ns"), 30.5)
+        for bad in ("band_low_ns = ten\n", "", "band_low_ns = 1\nband_low_ns = 2\n"):
+            with self.subTest(bad), self.assertRaises(logic_bench.BenchError):
+                logic_bench.read_ns(bad, "band_low_ns")
+
+
+class BandCases(unittest.TestCase):
+    def test_delays_sit_at_and_beyond_each_end(self):
+        cases = logic_bench.band_delays_ns(10.0, 30.0)
+        delays = {name: (delay, shift) for name, delay, shift in cases}
+        self.assertEqual(delays["inside the low end"], (11.0, 0))
+        self.assertEqual(delays["inside the high end"], (29.0, 0))
+        self.assertEqual(delays["below the low end"], (9.0, -1))
+        self.assertEqual(delays["above the high end"], (31.0, +1))
+
+    def test_band_follows_its_ends(self):
+        delays = [delay for _, delay, _ in logic_bench.band_delays_ns(30.0, 50.0)]
+        self.assertEqual(delays, [31.0, 49.0, 29.0, 51.0])
+
+    def test_empty_band_fails(self):
+        for low, high in ((30.0, 10.0), (10.0, 10.0)):
+            with self.subTest(low=low), self.assertRaises(logic_bench.BenchError):
+                logic_bench.band_delays_ns(low, high)
+
+    def test_delay_lines_replaced(self):
+        text = "# delay 0.0 1e-9 stays\nwake_s 1e-6\noffset 0.0 0.0\ndelay 0.0 32e-9\ndelay 1.6 32e-9  # end\n"
+        changed = logic_bench.with_delay(text, 9e-9)
+        self.assertIn("delay 0.0 9e-09\n", changed)
+        self.assertIn("delay 1.6 9e-09  # end\n", changed)
+        self.assertIn("# delay 0.0 1e-9 stays\n", changed)
+        self.assertIn("offset 0.0 0.0\n", changed)
+
+    def test_no_delay_line_fails(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.with_delay("wake_s 1e-6\noffset 0.0 0.0\n", 9e-9)
+
+
+class RunBand(unittest.TestCase):
+    def run_cases(self, logs):
+        calls = []
+
+        def simulate(name, program, plusargs, log):
+            calls.append(plusargs)
+            return logs[len(calls) - 1]
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(logic_bench, "simulate", simulate):
+            totals = logic_bench.run_band(Path(folder), "band_low_ns = 10.000\nband_high_ns = 30.000\n")
+        return totals, calls
+
+    def test_counts_add_up_and_shift_is_checked(self):
+        logs = ["centre_shift = 0\noverlaps = 0\nfailures = 0\n",
+                "centre_shift = 0\noverlaps = 1\nfailures = 2\n",
+                "centre_shift = 0\noverlaps = 0\nfailures = 0\n",   # should read k-1
+                "centre_shift = 1\noverlaps = 0\nfailures = 0\n"]
+        totals, calls = self.run_cases(logs)
+        self.assertEqual(totals, {"failures": 3, "overlaps": 1})
+        self.assertEqual(len(calls), 4)
+        self.assertTrue(all("+band" in plusargs for plusargs in calls))
+
+    def test_missing_shift_fails(self):
+        logs = ["overlaps = 0\nfailures = 0\n"] * 4
+        with self.assertRaises(logic_bench.BenchError):
+            self.run_cases(logs)
+
 
 class RunBench(unittest.TestCase):
-    def run_source(self, body):
+    def run_source(self, body, figures=("failures",)):
         with tempfile.TemporaryDirectory() as folder:
             source = Path(folder) / "probe.sv"
             source.write_text(f"module probe;\n    initial begin\n{body}\n    end\nendmodule\n")
-            benches = {"probe": {"sources": [str(source)], "plusargs": [], "figure": "failures"}}
+            benches = {"probe": {"sources": [str(source)], "plusargs": [], "figures": list(figures)}}
             with mock.patch.dict(logic_bench.BENCHES, benches, clear=True):
-                return logic_bench.run_bench("probe", Path(folder))
+                return logic_bench.run_bench("probe", Path(folder))[0]
 
-    def test_printed_count(self):
-        self.assertEqual(self.run_source('        $display("failures = 3");'), 3)
+    def test_printed_counts(self):
+        body = '        $display("failures = 3");\n        $display("overlaps = 1");'
+        self.assertEqual(self.run_source(body, ("failures", "overlaps")), {"failures": 3, "overlaps": 1})
+
+    def test_missing_second_figure_fails(self):
+        with self.assertRaises(logic_bench.BenchError):
+            self.run_source('        $display("failures = 0");', ("failures", "overlaps"))
 
     def test_fatal_fails(self):
         with self.assertRaises(logic_bench.BenchError):

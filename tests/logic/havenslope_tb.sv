@@ -42,6 +42,8 @@ module havenslope_tb;
     assign loop_closed   = dut.sequencer.loop_closed;
     assign loop_closed_n = dut.sequencer.loop_closed_n;
 
+    int latency_steps = dut.sequencer.LATENCY - dut.sequencer.RAMP_START;
+
     `include "phase_table.svh"
 
     always #(PERIOD / 2) clk = ~clk;
@@ -78,8 +80,8 @@ module havenslope_tb;
         return delay;
     endfunction
 
-    // The comparator output rises delay_clocks after the ramp passes the level, the latch takes it
-    // on the next rising edge, and the code is that edge's ramp step less two.
+    // The comparator output rises delay_clocks after the ramp passes the level, and the latch takes
+    // it on its next sampling instant.
     function automatic real decision_step(input real level);
         return (level - RAMP_LOW) / LSB + delay_clocks;
     endfunction
@@ -87,17 +89,21 @@ module havenslope_tb;
     function automatic logic [7:0] ideal_code(input real level);
         if (level > RAMP_HIGH)
             return 8'd255;
-        return saturated_code($rtoi($ceil(decision_step(level))) - 2);
+        return code_for_edge(decision_step(level));
     endfunction
 
     // the level whose comparator edge falls half a clock from the latch edges around code c
     function automatic real level_for_code(input int c);
-        return RAMP_LOW + (c + 1.5 - delay_clocks) * LSB;
+        return RAMP_LOW + (c + latency_steps - 1.5 - delay_clocks + SAMPLING_SHIFT_NS / PERIOD) * LSB;
+    endfunction
+
+    function automatic real centre_of_code(input int c);
+        return RAMP_LOW + (c + 0.5) * LSB;
     endfunction
 
     function automatic bit near_tie(input real level);
         real step;
-        step = decision_step(level);
+        step = decision_step(level) - SAMPLING_SHIFT_NS / PERIOD;
         return step - $floor(step) < TIE_GUARD || $ceil(step) - step < TIE_GUARD;
     endfunction
 
@@ -144,21 +150,41 @@ module havenslope_tb;
     real range_ends[8] = '{0.0, 0.010, RAMP_LOW - 0.1 * LSB, RAMP_LOW + 254.7 * LSB, RAMP_LOW + 255.5 * LSB,
                            RAMP_HIGH, VDD - 0.010, VDD};
 
+    // every code, both saturations, and crossings in the last two ramp clocks
+    task automatic convert_every_code(input bit at_centres, input int random_count);
+        levels = {at_centres ? centre_of_code(100) : level_for_code(100)};
+        wake_with_start_held;
+        for (int c = 0; c < 256; c++)
+            levels.push_back(at_centres ? centre_of_code(c) : level_for_code(c));
+        foreach (range_ends[i])
+            levels.push_back(away_from_tie(range_ends[i]));
+        repeat (random_count)
+            levels.push_back(random_level());
+        run_back_to_back(levels.size());
+    endtask
+
+    task automatic finish_bench;
+        $display("overlaps = %0d", overlaps);
+        $display("failures = %0d", failures);
+        $finish;
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
         delay_clocks = ideal_delay_s() / (PERIOD * 1e-9);
+        $display("band_low_ns = %0.3f", band_low_ns());
+        $display("band_high_ns = %0.3f", band_high_ns());
 
-        levels = {level_for_code(100)};
-        wake_with_start_held;
+        // DELAY BAND
+        // A run with +band converts the centre of every code and the range's ends at the parameter
+        // file's delay, which logic_bench.py places at and beyond the band's ends.
+        if ($test$plusargs("band")) begin
+            $display("centre_shift = %0d", int'(code_for_edge(decision_step(centre_of_code(128)))) - 128);
+            convert_every_code(1'b1, 0);
+            finish_bench;
+        end
 
-        // every code, both saturations, and crossings in the last two ramp clocks
-        for (int c = 0; c < 256; c++)
-            levels.push_back(level_for_code(c));
-        foreach (range_ends[i])
-            levels.push_back(away_from_tie(range_ends[i]));
-        repeat (20)
-            levels.push_back(random_level());
-        run_back_to_back(levels.size());
+        convert_every_code(1'b0, 20);
 
         levels = {level_for_code(80), level_for_code(30)};
         power_down_in_ramp;
@@ -171,13 +197,14 @@ module havenslope_tb;
 
         random_resets(8, seed);
 
-        $display("failures = %0d", failures);
-        $finish;
+        power_down_everywhere;
+
+        finish_bench;
     end
 
     // runaway guard
     initial begin
-        #5ms;
+        #20ms;
         $display("FAIL: bench did not finish");
         $display("failures = %0d", failures + 1);
         $finish;

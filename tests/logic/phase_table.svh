@@ -1,10 +1,30 @@
-// Included in a testbench that declares the sequencer's ports, each control and its complement, and a
-// task next_conversion that sets next_code and the input of the conversion that is being started.
+// Included in a testbench that declares the sequencer's ports, each control and its complement, a
+// task next_conversion that sets next_code and the input of the conversion that is being started, and
+// latency_steps, the sequencer's LATENCY less its RAMP_START.
 
-localparam int PERIOD   = 20;
-localparam int ROW_PD   = -2;
-localparam int ROW_IDLE = -1;
-localparam int LAST_ROW = 328;
+localparam int PERIOD     = 20;
+localparam int ROW_RESUME = -4;    // second edge of power-down entry with pd low again
+localparam int ROW_ENTRY  = -3;    // first edge that samples pd
+localparam int ROW_PD     = -2;
+localparam int ROW_IDLE   = -1;
+localparam int LAST_ROW   = 328;
+
+// LATENCY AND THE DELAY BAND
+// A latch decision taken on the ramp's latch edge j (E68 is j = 1) is captured one edge later and gives
+// code j - latency_steps + 1. The two register clocks leave extra_clocks() of comparator delay.
+localparam real SAMPLING_SHIFT_NS = 0.0;   // latch sampling instant after the rising clock edge
+
+function automatic int extra_clocks;
+    return latency_steps - 2;
+endfunction
+
+function automatic real band_low_ns;
+    return PERIOD * (extra_clocks() - 0.5) + SAMPLING_SHIFT_NS;
+endfunction
+
+function automatic real band_high_ns;
+    return PERIOD * (extra_clocks() + 0.5) + SAMPLING_SHIFT_NS;
+endfunction
 
 // CHECK BOOKKEEPING
 int failures    = 0;
@@ -44,6 +64,15 @@ function automatic logic [6:0] expected_switches(input int row);
             row >= 10 && row <= 56};
 endfunction
 
+// first edge: off the column, the ramp and hold; second edge with pd low: plates and hold onto vaz
+function automatic logic [6:0] next_switches(input int row, input logic [6:0] was);
+    if (row == ROW_ENTRY)
+        return was & 7'b1110110;
+    if (row == ROW_RESUME)
+        return was | 7'b0010110;
+    return expected_switches(row);
+endfunction
+
 function automatic bit expected_latch_pulse(input int row);
     return row >= 68 && row <= 327;
 endfunction
@@ -57,8 +86,17 @@ function automatic logic [7:0] saturated_code(input int step);
     return step[7:0];
 endfunction
 
+// code for a comparator edge that reaches the latch this many clocks after the ramp's start
+function automatic logic [7:0] code_for_edge(input real clocks);
+    return saturated_code($rtoi($ceil(clocks - SAMPLING_SHIFT_NS / PERIOD)) - latency_steps + 1);
+endfunction
+
 // REFERENCE MODEL
+// The two edges of power-down entry depend on the controls before them, so the model keeps its
+// expected controls from edge to edge.
 int         model_row = ROW_PD;
+logic [6:0] model_switches = 7'b0110110;
+bit         model_entry = 1'b0;
 int         model_step = 0;
 bit         model_busy = 1'b0;
 bit         model_bias = 1'b0;
@@ -75,6 +113,7 @@ event       conversion_started;
 always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
         model_row   = ROW_PD;
+        model_entry = 1'b0;
         model_step  = 0;
         model_busy  = 1'b0;
         model_bias  = 1'b0;
@@ -84,12 +123,22 @@ always @(posedge clk or negedge rst_n) begin
         model_code  = 8'd0;
     end else begin
         edge_count++;
-        if (pd) begin
-            model_row   = ROW_PD;
-            model_busy  = 1'b0;
-            model_bias  = 1'b0;
-            model_ready = 1'b0;
-            model_wake  = 0;
+        if (model_entry) begin
+            model_entry = 1'b0;
+            if (pd) begin
+                model_row  = ROW_PD;
+                model_bias = 1'b0;
+            end else begin
+                model_row = ROW_RESUME;
+            end
+        end else if (pd) begin
+            if (model_bias) begin
+                model_row   = ROW_ENTRY;
+                model_entry = 1'b1;
+                model_busy  = 1'b0;
+                model_ready = 1'b0;
+                model_wake  = 0;
+            end
         end else begin
             bit accept;
             accept = start && model_ready && (!model_busy || model_step == LAST_ROW - 1);
@@ -125,6 +174,7 @@ always @(posedge clk or negedge rst_n) begin
             end
         end
     end
+    model_switches = next_switches(model_row, model_switches);
 end
 
 // EDGE-BY-EDGE COMPARISON
@@ -147,7 +197,7 @@ always @(posedge clk) begin
     #1;
     if (rst_n && compare_enable) begin
         logic [6:0] expected;
-        expected = expected_switches(model_row);
+        expected = model_switches;
         if (switches_seen !== expected)
             mismatch($sformatf("controls %b, expected %b at row %0d", switches_seen, expected, model_row));
         if (complements_seen !== ~expected)
@@ -185,6 +235,40 @@ always @(negedge clk) begin
     #5;
     if (latch_clk !== 1'b0)
         mismatch("latch_clk high while clk is low");
+end
+
+// SWITCH OVERLAPS
+// A switch counts as closed while either of its devices may conduct, an unknown control included.
+// An edge counts when a switch closes onto a plate or hold that another switch held before the edge
+// or holds after it. Edges in reset are left out, since reset moves every control at once.
+int         overlaps = 0;
+logic [6:0] closed_before = 7'b0;
+
+function automatic logic [6:0] closed(input logic [6:0] controls, input logic [6:0] complements);
+    logic [6:0] result;
+    for (int i = 0; i < 7; i++)
+        result[i] = controls[i] !== 1'b0 || complements[i] !== 1'b1;
+    return result;
+endfunction
+
+// plate_sig against plate_az on both plates, loop_closed against hold_pre on hold
+function automatic bit overlapping(input logic [6:0] was, input logic [6:0] is);
+    bit plates, hold;
+    plates = (is[3] && !was[3] && (was[4] || is[4])) || (is[4] && !was[4] && (was[3] || is[3]));
+    hold   = (is[0] && !was[0] && (was[2] || is[2])) || (is[2] && !was[2] && (was[0] || is[0]));
+    return plates || hold;
+endfunction
+
+always @(posedge clk) begin
+    logic [6:0] now;
+    #1;
+    now = closed(switches_seen, complements_seen);
+    if (rst_n === 1'b1 && overlapping(closed_before, now)) begin
+        overlaps++;
+        if (overlaps <= 5)
+            $display("OVERLAP at %t: switches %b after %b, row %0d", $time, now, closed_before, model_row);
+    end
+    closed_before = now;
 end
 
 // glitch-free gating: latch_clk moves only with clk
@@ -393,4 +477,64 @@ task automatic random_resets(input int count, inout int seed);
     finish_conversion;
     clocks(2);
     close_scenario(name);
+endtask
+
+// POWER-DOWN ENTRY AT EVERY STEP
+// pd is raised after edge row of a conversion, so the entry's first edge is the one that would have
+// been row + 1, and it is held for pd_clocks edges. start stays high, so the next conversion starts as
+// soon as ready rises, which must be 128 clocks after the first edge that samples pd low.
+task automatic power_down_at(input int row, input int pd_clocks);
+    string name;
+    int    entry_edge;
+    name = $sformatf("pd for %0d clocks after row %0d", pd_clocks, row);
+    start = 1'b1;
+    wait_row(row);
+    pd = 1'b1;
+    entry_edge = edge_count + 1;
+    clocks(pd_clocks);
+    pd = 1'b0;
+    ready_rise_edge = -1;
+    @(conversion_started);
+    check(ready_rise_edge == entry_edge + pd_clocks + 128,
+          $sformatf("%s: ready rose on edge %0d, expected %0d", name, ready_rise_edge, entry_edge + pd_clocks + 128));
+    finish_conversion;
+    close_scenario(name);
+endtask
+
+// The same during wake-up and in idle, with start low until pd falls for the last time. After
+// clocks_awake edges with pd low, pd arrives on the edge on which ready rises for 128, and in idle
+// from 129.
+int entry_lengths[2] = '{1, 6};
+
+task automatic power_down_in_wake_up(input int clocks_awake, input int pd_clocks);
+    string name;
+    name = $sformatf("pd for %0d clocks after %0d clocks of wake-up", pd_clocks, clocks_awake);
+    start = 1'b0;
+    pd = 1'b1;
+    clocks(3);
+    pd = 1'b0;
+    clocks(clocks_awake);
+    pd = 1'b1;
+    clocks(pd_clocks);
+    pd = 1'b0;
+    start = 1'b1;
+    pd_low_edge = edge_count + 1;
+    ready_rise_edge = -1;
+    @(conversion_started);
+    check(ready_rise_edge == pd_low_edge + 128,
+          $sformatf("%s: ready rose on edge %0d, expected %0d", name, ready_rise_edge, pd_low_edge + 128));
+    finish_conversion;
+    close_scenario(name);
+endtask
+
+// Rows 1 to 328 put the entry's first edge on every step, row 328 being the next conversion's E0.
+task automatic power_down_everywhere;
+    foreach (entry_lengths[i]) begin
+        for (int row = 1; row <= LAST_ROW; row++)
+            power_down_at(row, entry_lengths[i]);
+        for (int awake = 1; awake <= 130; awake++)
+            power_down_in_wake_up(awake, entry_lengths[i]);
+    end
+    start = 1'b0;
+    clocks(2);
 endtask

@@ -17,13 +17,15 @@ module sequencer_tb;
 
     sequencer dut (.*);
 
+    int latency_steps = dut.LATENCY - dut.RAMP_START;
+
     `include "phase_table.svh"
 
     always #(PERIOD / 2) clk = ~clk;
 
     // COMPARATOR STAND-IN
-    // A crossing during ramp step c is decided by the latch two pulses later,
-    // one clock of comparator delay and one for the latch itself.
+    // A crossing during ramp step c reaches the latch after extra_clocks() of
+    // comparator delay and is decided on the pulse after that.
     int crossing = NO_CROSSING;
     int crossings[$];
     int pulses = 0;
@@ -36,7 +38,7 @@ module sequencer_tb;
 
     always @(posedge latch_clk) begin
         pulses++;
-        cmp <= #1 (crossing != NO_CROSSING) && (pulses >= crossing + 2);
+        cmp <= #1 (crossing != NO_CROSSING) && (pulses >= crossing + extra_clocks() + 1);
     end
 
     // SCENARIOS
@@ -71,13 +73,16 @@ module sequencer_tb;
 
         random_resets(8, seed);
 
+        power_down_everywhere;
+
+        $display("overlaps = %0d", overlaps);
         $display("failures = %0d", failures);
         $finish;
     end
 
     // runaway guard
     initial begin
-        #2ms;
+        #20ms;
         $display("FAIL: bench did not finish");
         $display("failures = %0d", failures + 1);
         $finish;
