@@ -532,3 +532,39 @@ power-down at every step, with a pd of one clock and of six, counted 632 overlap
 plate_az and the hold presets whatever pd has done since, and closes the preset and opens the bias only if pd is
 still high. Idle closes the preset one edge after plate_az and the hold presets. Both benches now count 0 overlaps
 and 0 failures.
+
+Logic current with gated clocks
+-------------------------------
+
+``signoff sim signoff/havenslope.toml power --corner tt`` of 2026-12-25 on the gated sequencer (346 cells, 1.16 pF of
+net capacitance) gave these currents at 1.5 V, the routed netlist on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - before gating
+     - gated
+   * - wake-up count
+     - 54.0 uA
+     - 33.4 uA
+   * - auto-zero
+     - not kept
+     - 33.6 uA
+   * - ramp, before a mid-scale crossing
+     - not kept
+     - 43.7 uA
+   * - conversion average with the 15 control buffers
+     - 60.6 uA
+     - 42.6 uA
+   * - power-down with clk running
+     - not measured
+     - 0.356 uA
+
+Power-down meets its 1 uA because the clock port drives only the root gate. The conversion stays above the plan's
+20 uA. Every clock of a conversion still moves the step counter, its clock tree of three clkbuf_2, the gates' own
+clock pins and the decoding that reads the count, and in the ramp the crossing capture and latch_clk add about
+10 uA. The ramp window ends two clocks after a mid-scale crossing, while the capture gate shuts at the crossing, so
+the average reads high for any conversion that crosses before the last clock. The transistor run took 43 minutes,
+above the plan's 35, because the netlist grew from 274 to 346 cells. We have not rerun the whole conversion of
+``make logic-conversion`` on this netlist.
