@@ -270,7 +270,8 @@ def window_bounds(name):
 def gates_deck(header, cells, netlist, instance, kind):
     waveforms = " ".join(f"v({name})" for name in SIGNALS)
     conversion_end = START_EDGE + CONVERSION_CLOCKS
-    titles = {"windows": "", "conversion": ", one whole conversion", "power_down": ", in power-down with clk running"}
+    titles = {"windows": "", "conversion": ", one whole conversion",
+              "power_down": ", in power-down with clk running"}
     if kind == "power_down":
         stop_edge = PD_WINDOW[1] + 1
         wake_edge = start_edge = cross_edge = PD_IDLE_EDGE
