@@ -580,3 +580,86 @@ runs signoff now draw the preamp first, the demo prints signoff's log when a run
 gives HOME a folder under build when it is unset or empty. In fresh clones of this branch, ``env -u HOME make demo``
 and ``HOME= make demo`` each read 65 and 193 for 64.0 and 192.0, and ``HOME= make demo VIN=0.5`` read 84 twice for
 83.7.
+
+Clock gates folded by synthesis
+-------------------------------
+
+The first gated sequencer wrote the root clock gate and the gates below it as RTL latches and ANDs, with each lower
+gate clocked from the root gate's output. Yosys merged every lower AND with the root one into an and3 on the clock
+port, so the port drove three gates and a latch, and the clock tree's latency balancing put 17 clkbuf_2 on the raw
+clock (``make flow``, first gated RTL). Those buffers switch in power-down as well. Synthesis now takes the kit's
+sky130_fd_sc_hd__dlclkp_1 for each gate (the clock_gate module under ``SYNTHESIS``), and every simulation keeps the
+latch and AND that the cell stands for, so the clock port drives one cell. The latch clock's gate stays an RTL latch
+with its reset, because the reset test needs latch_clk known while clk is still unknown.
+
+Latency balancing behind the root gate
+--------------------------------------
+
+With the step counter on the root gate's output and every other register one gate further down, the clock tree
+synthesis balanced the two with 19 delay buffers behind the root gate, which switch on every edge of a conversion.
+The step counter now has a gate of its own, enabled when the count changes, so every register sits one gate below
+the root, and the flow's CTS_ARGS add ``-no_insertion_delay``. ``make flow`` then gave no delay buffers in the clock
+tree and 12 clock buffers in all.
+
+cmp in a gate's enable
+----------------------
+
+With found and result among the control registers, the enable of their gate depended on cmp, which arrives half a
+period into the cycle. The gate's latch then borrowed 2.5 ns at ss_100C_1v40, and OpenSTA reported a setup slack of
+exactly 0 ns, a figure that hides the real margin. The crossing capture now has its own gate, enabled while the ramp
+runs before the crossing and on the edge that starts a conversion, so cmp meets flip-flops only. The flow's setup
+slack at ss_100C_1v40 became 1.46 ns.
+
+Escaped dots in the SPEF
+------------------------
+
+The flattened clock_gate module leaves nets such as capture_gate.clk, which the SPEF writes as ``capture_gate\.clk``
+and the CDL bare. The power bench found nets of the SPEF that were not in the netlist and stopped. scripts/power.py
+now drops the escape before a dot, and keeps the escaped brackets, which the CDL keeps too.
+
+Power-down entry in one edge
+----------------------------
+
+The sequencer as it stood moved every switch to its power-down state on the edge that sampled pd, so plate_az and
+the hold preset closed on the same edge on which plate_sig and the loop opened. The logic bench that enters
+power-down at every step, with a pd of one clock and of six, counted 632 overlapping edges and 919 failures on it
+(sequencer_tb, run while the bench was written). The entry now takes two edges. The first opens plate_sig and the loop and stops the latch clock, the second closes
+plate_az and the hold presets whatever pd has done since, and closes the preset and opens the bias only if pd is
+still high. Idle closes the preset one edge after plate_az and the hold presets. Both benches now count 0 overlaps
+and 0 failures.
+
+Logic current with gated clocks
+-------------------------------
+
+``signoff sim signoff/havenslope.toml power --corner tt`` of 2026-12-25 on the gated sequencer (346 cells, 1.16 pF of
+net capacitance) gave these currents at 1.5 V, the routed netlist on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - before gating
+     - gated
+   * - wake-up count
+     - 54.0 uA
+     - 33.4 uA
+   * - auto-zero
+     - not kept
+     - 33.6 uA
+   * - ramp, before a mid-scale crossing
+     - not kept
+     - 43.7 uA
+   * - conversion average with the 15 control buffers
+     - 60.6 uA
+     - 42.6 uA
+   * - power-down with clk running
+     - not measured
+     - 0.356 uA
+
+Power-down meets its 1 uA because the clock port drives only the root gate. The conversion stays above the plan's
+20 uA. Every clock of a conversion still moves the step counter, its clock tree of three clkbuf_2, the gates' own
+clock pins and the decoding that reads the count, and in the ramp the crossing capture and latch_clk add about
+10 uA. The ramp window ends two clocks after a mid-scale crossing, while the capture gate shuts at the crossing, so
+the average reads high for any conversion that crosses before the last clock. The transistor run took 43 minutes,
+above the plan's 35, because the netlist grew from 274 to 346 cells. We have not rerun the whole conversion of
+``make logic-conversion`` on this netlist.
