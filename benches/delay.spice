@@ -15,7 +15,7 @@ Vramp ramp_src 0 pwl(0 20m {t_ramp} 20m {t_ramp + 256*tclk} {vdd - 20m})
 
 .control
 set num_threads=1
-save vdd xcmp.o3 xcmp.plate_ramp xcmp.plate_col
+save vdd xcmp.o3 xcmp.plate_ramp xcmp.plate_col ramp_src vin_src
 
 * LEVELS
 * Code centres 0, 64, 128, 192 and 253. The top level is the highest code centre whose crossing
@@ -30,16 +30,27 @@ foreach position 0.001953125 0.251953125 0.501953125 0.751953125 0.990234375
   let stop = 1.34e-6 + $position*5.12e-6 + 0.8e-6
   tran 0.2n $&stop 0 2n
   let gap = v(xcmp.plate_ramp) - v(xcmp.plate_col)
+  let source_gap = v(ramp_src) - v(vin_src)
   let half = v(vdd)[0]/2
   let t_cross = -1
+  let t_source = -1
   let t_out = -1
   meas tran t_cross when gap=0 rise=1 td=1.3e-6
+  meas tran t_source when source_gap=0 rise=1 td=1.3e-6
   meas tran t_out when v(xcmp.o3)=$&half fall=1 td=1.3e-6
   if t_cross > 0 & t_out > 0
     let delay = t_out - t_cross
     echo "delay_$&index = $&delay"
   else
     echo "delay_$&index = failed"
+  end
+  * A code sees the delay from the sources' crossing, which adds the ramp's lag through its source
+  * impedance and the offset to the delay from the plates.
+  if t_source > 0 & t_out > 0
+    let from_source = t_out - t_source
+    echo "from_source_$&index = $&from_source"
+  else
+    echo "from_source_$&index = failed"
   end
 end
 .endc

@@ -13,11 +13,11 @@ set_timing_derate -late 1.05
 set_input_delay -clock clk -max [expr 0.2 * $period] [get_ports {pd start}]
 set_input_delay -clock clk -min 0.0 [get_ports {pd start}]
 
-# cmp comes from the comparator's latch, which latch_clk clocks on the rising edge before the one
-# that samples cmp. Its budget of half a period covers latch_clk's path out, the control buffer and
-# the latch itself.
-set_input_delay -clock clk -max [expr 0.5 * $period] [get_ports cmp]
-set_input_delay -clock clk -min 0.0 [get_ports cmp]
+# cmp comes from the comparator's latch, which samples on the falling edge of latch_clk, half a
+# period before the rising edge that registers cmp. Its budget of a tenth of a period after that
+# falling edge covers latch_clk's path out, the control buffer and the latch itself.
+set_input_delay -clock clk -clock_fall -max [expr 0.1 * $period] [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
 # RESET
 # rst_n is asserted asynchronously and released by a synchroniser outside the macro. On the first

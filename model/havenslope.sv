@@ -220,7 +220,8 @@ module havenslope (
     logic guessed;        // this conversion latched an unknown decision
     logic code_guessed;   // the code on the port came from such a conversion
 
-    always @(posedge latch_clk) begin
+    // The transistor latch samples on the falling edge of its clock.
+    always @(negedge latch_clk) begin
         cmp <= comparator_out;
         if ($isunknown(comparator_out))
             guessed <= 1'b1;

@@ -43,7 +43,8 @@ module sequencer (
     // skipped. It could only give code 0.
     localparam logic [8:0] FIRST_DECISION = RAMP_START + 9'd2;
 
-    // latch and register clocks plus one clock of nominal comparator delay
+    // A code centre reads its own code for a comparator delay of 20 to 40 ns, because the latch
+    // samples on the falling edge and the register takes its output on the next rising edge.
     localparam logic [8:0] LATENCY        = RAMP_START + 9'd3;
 
     localparam logic [6:0] WAKE_LAST      = 7'd127;  // ready 128 clocks after bias_en

@@ -13,6 +13,7 @@ CODE_COUNT = 256
 SAMPLE_DELAY_S = 2e-9  # after the valid crossing, code bits come from the same register
 LEVEL_COUNT = 5
 DELAY_COUNT = 5
+MID_DELAY_LEVEL = 3  # the centre of code 128
 GATE_NODES = ("g_col", "g_ramp")
 OUTPUT_NODES = ("o1", "o2")
 LOOP_NODES = GATE_NODES + OUTPUT_NODES
@@ -516,15 +517,21 @@ def azloop_figures(folder):
 def delay_figures(folder):
     log = RunLog(folder)
     delays = log.series("delay_")
-    if len(delays) != DELAY_COUNT:
-        raise FigureError(f"{log.path}: {len(delays)} delays, expected {DELAY_COUNT}")
-    for index, delay in enumerate(delays, 1):
-        if delay <= 0:
-            raise FigureError(f"{log.path}: delay_{index} = {delay:.6g} s is not positive")
+    from_source = log.series("from_source_")
+    for name, values in (("delay_", delays), ("from_source_", from_source)):
+        if len(values) != DELAY_COUNT:
+            raise FigureError(f"{log.path}: {len(values)} {name}N values, expected {DELAY_COUNT}")
+        for index, value in enumerate(values, 1):
+            if value <= 0:
+                raise FigureError(f"{log.path}: {name}{index} = {value:.6g} s is not positive")
+    middle = from_source[MID_DELAY_LEVEL - 1]
     return [
         ("spread_ns", (max(delays) - min(delays)) * 1e9),
         ("delay_min_ns", min(delays) * 1e9),
         ("delay_max_ns", max(delays) * 1e9),
+        ("mid_delay_ns", middle * 1e9),
+        ("source_below_mid_ns", (middle - min(from_source)) * 1e9),
+        ("source_above_mid_ns", (max(from_source) - middle) * 1e9),
     ]
 
 

@@ -522,8 +522,10 @@ class AzloopTest(FigureCase):
 
 # DELAY AND POWER-DOWN
 
-def delay_log(delays):
-    return log_text({f"delay_{index}": delay for index, delay in enumerate(delays, 1)})
+def delay_log(delays, from_source=(31e-9, 24e-9, 29e-9, 27e-9, 23e-9)):
+    values = {f"delay_{index}": delay for index, delay in enumerate(delays, 1)}
+    values.update({f"from_source_{index}": delay for index, delay in enumerate(from_source, 1)})
+    return log_text(values)
 
 
 class DelayTest(FigureCase):
@@ -533,10 +535,32 @@ class DelayTest(FigureCase):
                 figures = self.figures("delay", {"run.log": delay_log(delays)})
                 self.assertFigures(figures, {"spread_ns": 7, "delay_min_ns": 18, "delay_max_ns": 25})
 
+    def test_mid_scale_from_the_sources(self):
+        # The middle level is neither the largest, the smallest, the mean nor the median, and the
+        # plate delays differ from the source ones, so a wrong level or series shows.
+        plates = [22e-9, 18e-9, 25e-9, 20e-9, 19e-9]
+        cases = [
+            ((31e-9, 24e-9, 29e-9, 27e-9, 23e-9), {"mid_delay_ns": 29, "source_below_mid_ns": 6,
+                                                    "source_above_mid_ns": 2}),
+            ((23e-9, 27e-9, 26e-9, 24e-9, 36e-9), {"mid_delay_ns": 26, "source_below_mid_ns": 3,
+                                                    "source_above_mid_ns": 10}),
+        ]
+        for from_source, expected in cases:
+            with self.subTest(from_source=from_source):
+                figures = self.figures("delay", {"run.log": delay_log(plates, from_source)})
+                self.assertFigures(figures, expected)
+
     def test_bad_delays(self):
         self.fails("delay", {"run.log": delay_log([22e-9, -18e-9, 25e-9, 20e-9, 19e-9])}, "not positive")
         self.fails("delay", {"run.log": delay_log([22e-9, 18e-9, 25e-9, 20e-9])}, "expected 5")
         self.fails("delay", {"run.log": delay_log([22e-9] * 5) + "delay_3 = failed\n"}, "delay_3 failed")
+
+    def test_bad_source_delays(self):
+        plates = [22e-9] * 5
+        self.fails("delay", {"run.log": delay_log(plates, [30e-9, 29e-9, -1e-9, 28e-9, 27e-9])}, "not positive")
+        self.fails("delay", {"run.log": delay_log(plates, [30e-9, 29e-9, 28e-9, 27e-9])}, "expected 5")
+        self.fails("delay", {"run.log": delay_log(plates) + "from_source_3 = failed\n"}, "from_source_3 failed")
+        self.fails("delay", {"run.log": delay_log(plates, [])}, "no from_source_N values")
 
 
 def loads_log(charges, sources, settles, ramp_load=3.0e-13):

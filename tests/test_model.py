@@ -178,9 +178,10 @@ class ParameterFileTest(FolderCase):
         lines = path.read_text().splitlines()
         self.assertEqual([line.split()[0] for line in lines[1:]], ["wake_s"] + ["offset"] * 2 + ["delay"] * 2)
 
-        # the model reads what was written, and its delays of 1.6 to 1.75 clocks read k + 1 at the centres
+        # the model reads what was written, and its delays from the sources of 1.7 to 1.9 clocks,
+        # inside the band, read k at the centres
         codes = model.run_model(self.folder, path, [centre(5), centre(128)], SUPPLY)
-        self.assertEqual(codes, [6, 129])
+        self.assertEqual(codes, [5, 128])
 
     def test_other_supply(self):
         with self.assertRaisesRegex(FigureError, "not SIGNOFF_VDD"):
@@ -310,7 +311,7 @@ class CodeFileTest(FolderCase):
 # MODEL IN ICARUS
 
 class ModelTest(FolderCase):
-    def parameters(self, offset=0.0, delay=32e-9, wake=1e-6, extra=""):
+    def parameters(self, offset=0.0, delay=30e-9, wake=1e-6, extra=""):
         path = self.folder / "params.txt"
         path.write_text(f"wake_s {wake}\noffset 0.0 {offset}\noffset 1.4 {offset}\n"
                         f"delay 0.0 {delay}\ndelay 1.4 {delay}\n{extra}")
@@ -319,18 +320,19 @@ class ModelTest(FolderCase):
     def test_ideal_centres(self):
         codes = [0, 1, 100, 254, 255]
         found = model.run_model(self.folder, IDEAL, [centre(code) for code in codes], SUPPLY)
-        self.assertEqual(found, [1, 2, 101, 255, 255])
+        self.assertEqual(found, [0, 1, 100, 254, 255])
 
     def test_offset_and_delay_move_codes(self):
         # a crossing 1 LSB later, by offset or by one more clock of delay, reads one code higher
         levels = [centre(10), centre(150)]
-        self.assertEqual(model.run_model(self.folder, self.parameters(offset=LSB), levels, SUPPLY), [12, 152])
-        self.assertEqual(model.run_model(self.folder, self.parameters(offset=-LSB), levels, SUPPLY), [10, 150])
-        self.assertEqual(model.run_model(self.folder, self.parameters(delay=52e-9), levels, SUPPLY), [12, 152])
+        self.assertEqual(model.run_model(self.folder, self.parameters(), levels, SUPPLY), [10, 150])
+        self.assertEqual(model.run_model(self.folder, self.parameters(offset=LSB), levels, SUPPLY), [11, 151])
+        self.assertEqual(model.run_model(self.folder, self.parameters(offset=-LSB), levels, SUPPLY), [9, 149])
+        self.assertEqual(model.run_model(self.folder, self.parameters(delay=50e-9), levels, SUPPLY), [11, 151])
 
     def test_coarse_ramp_is_interpolated(self):
-        # 1.6 clocks of delay puts each transition 0.6 LSB below a code's lower edge
-        levels = [0.02 + (code - 0.6 + side) * LSB for code in (30, 31, 200) for side in (-0.02, 0.02)]
+        # 1.5 clocks of delay put each transition on a code's lower edge
+        levels = [0.02 + (code + side) * LSB for code in (30, 31, 200) for side in (-0.02, 0.02)]
         for step in (1, 2.5, 10):
             with self.subTest(step=step):
                 found = model.run_model(self.folder, IDEAL, levels, SUPPLY, ramp_step_ns=step)
@@ -340,7 +342,7 @@ class ModelTest(FolderCase):
         with self.assertRaisesRegex(FigureError, "line 1 has code x"):
             model.run_model(self.folder, self.parameters(wake=5e-6), [centre(10), centre(20)], SUPPLY)
         path = self.folder / "model_codes.txt"
-        self.assertEqual(path.read_text().splitlines()[1].split()[2], "21")
+        self.assertEqual(path.read_text().splitlines()[1].split()[2], "20")
 
     def fails(self, parameters, fragment, ramp_step_ns=model.RAMP_STEP_NS):
         with self.assertRaisesRegex(model.SimulationError, "vvp exited"):
