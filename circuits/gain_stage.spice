@@ -14,6 +14,14 @@ XM4 out in sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 XM5 sp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM6 sn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* OUTPUT CLAMP
+* A follower from pbias holds the output a few hundred millivolts below inverter 2's trip while the
+* ramp approaches the column, so less swing is left to recover after the crossing. pbias follows that
+* trip, rising above it when hot and falling below it when cold, so the clamp shortens the slow hot
+* delays and leaves the cold ones alone. The pfet opens it in power-down, where the output sits at vss.
+XM7 clamp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 clamp pbias out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, it loads the output; 4/0.5 gained 0.2 ns hot and lost 1 ns cold
+
 * estimated wire load
 Cw1 out vss 3f
 Cw2 sp vss 1f
