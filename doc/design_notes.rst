@@ -484,4 +484,170 @@ comparator decides 1.6 to 2.3 clocks after the crossing, while code 255 saturate
 LSB from the mean. The limit of 1 LSB is met by 1/256 LSB. A level-dependent delay of about 4 ns more at
 ff_hot_low_highrc or fs_hot_low would move part of the range to k + 2 and fail the row. We keep the sequencer's
 latency as it is, because the transistor rows (levels, convert, wakeup) hold with it at every corner, and a change
-of latency would move the common offset of every bench.
+of latency would move the common offset of every bench. The note below keeps the latency and moves the latch's sample to the
+falling edge instead.
+
+Comparator delay band
+---------------------
+
+A code centre reads its own code only when the comparator decides inside a band of one clock. With the latch on the
+rising edge and a latency of 70 steps that band was (10, 30] ns from the ramp's crossing of the column, while the
+delay bench read 24.9 to 45.3 ns from the plates' crossing over the corners and crossings. Every centre read k + 1 at
+five corners, code 255 saturated, model.max_error_lsb sat at 255/256 LSB and ``make demo`` read 65 for code 64.
+
+What a code sees is the delay from the sources' crossing, which adds the ramp's lag through its 1 kOhm source (1.0
+to 1.8 ns) and the offset to the plates' figure. A scratch copy of the delay deck at mid-scale (not kept, ``signoff
+sim`` at every corner) gave 28.6 ns at sf_cold_low, 29.0 ns at ss_cold_lowrc, 34.6 ns at tt, 43.9 ns at
+ff_hot_low_highrc and 44.3 ns at fs_hot_low. The same deck showed where the time goes:
+
+- o1 follows the ramp with no visible lag and passes its auto-zero level at the crossing.
+- o2 sits 0.13 to 0.16 V above vss at the crossing, because inverter 1 pulled it down while the ramp approached, and
+  must then climb to inverter 2's trip point. That trip is 0.61 V at sf_cold_low and 0.89 V at fs_hot_low, and the
+  climb takes all but about 3 ns of the delay.
+- inverter 2 adds 1.5 to 2.4 ns.
+
+The band was placed before any circuit change. Of the bands that the latency and the two clock edges offer, (20, 40]
+and (30, 50] ns lie nearest the window's middle of 36.5 ns. We chose (20, 40], because the window had to narrow
+mostly by speeding the slow hot corners, which moves its middle down. The latch now samples on the falling edge, and
+the latency stays at 70 steps. The own row delay_window holds the mid-scale
+delay from the sources (delay.mid_delay_ns, to o3 at half the supply) within 25.5 to 34.5 ns, which is the band less
+2 ns on each side and less 3.5 ns on each side for the spread across level. The latch clock reaches the latch a few
+tenths of a nanosecond after the clock edge, which the 2 ns guard covers together with the latch's setup.
+
+The window then had to narrow from 15.7 ns to 9 ns, mostly by speeding the hot corners at 1.4 V. Each attempt below
+is a run of the scratch mid-scale deck (delay from the sources, in ns), with azloop at ss_cold_lowrc where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sf_cold_low, ss_cold_lowrc, tt, ff_hot_low_highrc, fs_hot_low
+     - note
+   * - first cut
+     - 28.6, 29.0, 34.6, 43.9, 44.3
+     - margin 63.1 degrees at ss_cold_lowrc
+   * - inverter 1 switch 6/0.5 at 3 uA
+     - 20.5, 19.7, 23.6, 27.1, 24.7
+     - the shorter switch no longer matches the mirror's Vsg. With 4/0.5 and 6/0.5 at 2 and 3 uA o1 rested 95 to
+       155 mV above the mirror diode, and at 2 uA fs_hot_low decided before the crossing
+   * - inverter 1 switch 6/1 at 1.5 uA
+     - 35.6, 35.8, 40.7, 50.8, 52.9
+     - slower at every corner
+   * - clamp on o2, a follower 1/0.5 from pbias (chosen)
+     - 28.7, 29.3, 31.3, 36.3, 37.7
+     - margin 62.7 degrees at ss_cold_lowrc
+   * - the same clamp and inverter 1 at 16/1 and 4 uA
+     - 27.7, 28.7, 30.8, 36.2, 37.2
+     - margin 58.0 degrees, o1 20 to 24 mV from the mirror diode
+
+The clamp holds o2 at pbias less a Vgs while the ramp approaches. pbias lies 0.02 V below inverter 2's trip at
+sf_cold_low and 0.08 V above it at fs_hot_low, so o2 starts 0.43 V high at fs_hot_low and the clamp leaves the cold
+corners as they were. A wider follower (4/0.5) or a shorter one (1/0.15) gained at most 0.2 ns at fs_hot_low, and
+the wider one slowed the cold corners by 1 ns through its capacitance on o2.
+
+With the clamp and the falling-edge latch, the delay bench (``signoff sim`` at each corner, nominal) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mid-scale, from the sources (ns)
+     - five levels, from the sources (ns)
+     - spread from the plates (ns)
+     - within 25.5 to 34.5 ns
+   * - tt
+     - 31.2
+     - 28.8 to 33.8
+     - 5.4
+     - met
+   * - slow_cold
+     - 33.6
+     - 30.9 to 35.8
+     - 5.3
+     - met
+   * - fast_hot
+     - 28.1
+     - 25.2 to 30.9
+     - 5.9
+     - met
+   * - sf_cold_low
+     - 28.7
+     - 26.5 to 31.4
+     - 5.4
+     - met
+   * - fs_hot_low
+     - 37.7
+     - 34.5 to 41.0
+     - 6.9
+     - missed
+   * - ff_hot_low_highrc
+     - 36.3
+     - 33.7 to 38.5
+     - 5.2
+     - missed
+   * - ss_cold_lowrc
+     - 29.3
+     - 25.4 to 32.4
+     - 7.4
+     - met
+   * - ff_hot_low_lowrc
+     - 32.0
+     - 29.0 to 35.2
+     - 6.4
+     - met
+   * - fast_hot_dvdd_low
+     - 28.1
+     - 25.2 to 30.9
+     - 5.9
+     - met
+   * - slow_cold_dvdd_low
+     - 34.4
+     - 31.0 to 35.9
+     - 5.3
+     - met
+
+The same tree gave these figures in nominal ``signoff sim`` runs of 2026-12-25 (levels, azloop and model at each
+corner named, the model at 1.4 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - levels error, offset (LSB)
+     - loop margin (deg)
+     - model error, offset, INL (LSB)
+   * - tt
+     - 0.0004, +0.0001
+     - 71.9
+     - 0, 0, 0.012
+   * - slow_cold
+     - 0.0006, -0.0001
+     - 66.1
+     - 0, 0, 0.027
+   * - fast_hot
+     - 0.0007, +0.0000
+     - 71.4
+     - 0, 0, 0.014
+   * - sf_cold_low
+     - 0.0006, -0.0001
+     - 74.4
+     - 0, 0, 0.015
+   * - fs_hot_low
+     - 0.80, +0.20
+     - 76.9
+     - 0.859, +0.141, 0.011
+   * - ss_cold_lowrc
+     - not run
+     - 62.7
+     - not run
+
+azloop at the other crossings read 75.7 (ff_hot_low_highrc), 74.0 (ff_hot_low_lowrc), 70.9 (fast_hot_dvdd_low) and
+64.7 degrees (slow_cold_dvdd_low). The powerdown bench at fast_hot read 0.113 uA, and ``make demo`` read 64 and 192.
+At fs_hot_low the lowest levels decide 39 to 41 ns after the crossing, so codes 0 to about 35 read one code high
+and level 1 (the centre of code 0) reads 1. In the scratch deck the clamp raised the comparator's supply current at tt
+from 31.8 to 34.8 uA while the ramp lies below the column, which adds about 1.2 uA to a mid-scale conversion's
+average. The power bench was not run.
+
+The hot corners at 1.4 V stay above the row's 34.5 ns, so delay_window stays on signoff/pending with its best figure
+(37.7 ns at fs_hot_low). model_centred is met at every corner. Most of what is left is inverter 2's trip point, which
+sits 0.28 V higher at fs_hot_low than at sf_cold_low and which o2 must reach.

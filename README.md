@@ -34,7 +34,7 @@ for the logic current. The datasheet is `doc/datasheet.rst`.
 |---|---|
 | bias | circuits/bias.spice |
 | preamp (floating-gate pair, mirror, C, Cbias, Cos, preset switches), drawn | circuits/preamp.spice, scripts/draw_preamp.py |
-| inverter 1 (current-starved, its switch at the mirror's current density) | circuits/gain_stage.spice |
+| inverter 1 (current-starved, its switch at the mirror's current density, its output clamped from pbias while the ramp approaches) | circuits/gain_stage.spice |
 | inverter 2 (current-starved, small) | circuits/second_stage.spice |
 | hold preset reference (replica of inverter 2) | circuits/trip_reference.spice |
 | auto-zero switches, Chold, Chold_ref | circuits/az_switches.spice |
@@ -58,16 +58,23 @@ for the logic current. The datasheet is `doc/datasheet.rst`.
 A conversion takes 328 clocks (6.56 us): one clock to sample start, 8 of preset, 48 of auto-zero, 10 of settling and
 260 of ramp and count, and one to register the code. ready rises 128 clocks after pd falls.
 
+The latch samples the comparator on the falling edge of latch_clk, and the sequencer registers its output on the
+next rising edge. The code is the step of that edge less 70 (RAMP_START + 3), saturated to 0 and 255, so a level at
+the centre of code k reads k when the comparator decides 20 to 40 ns after the ramp passes the column.
+
 ## Results
 
 "whole run" is `signoff run signoff/havenslope.toml` of 2026-12-25 on commit 2faf9eb, whose circuits, benches, model,
-RTL and rows are those of this tree, and "core run" is `signoff run signoff/preamp.toml` of the same day. Both simulate
-the preamp from its extracted layout (capacitance only) and every other analog block from its schematic, with junction
-areas and estimated wire loads. signoff labels the whole run's rows "on the schematic" because of those other blocks;
-the run folders' cells.spice says "preamp, extracted by Magic". The model rows run every corner at vdd = dvdd = 1.4 V.
-The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low
-(sf, 0 C, 1.4 V). The whole run said SIGNOFF PASS in 51 minutes of wall time on 8 cores (41 for the rows, 10 for the
-planted faults), and so did the core run. `signoff/pending` is empty.
+RTL and rows were those of this tree before the delay band was placed, and "core run" is `signoff run
+signoff/preamp.toml` of the same day. Both simulate the preamp from its extracted layout (capacitance only) and every
+other analog block from its schematic, with junction areas and estimated wire loads. signoff labels the whole run's
+rows "on the schematic" because of those other blocks; the run folders' cells.spice says "preamp, extracted by Magic".
+The model rows run every corner at vdd = dvdd = 1.4 V. The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and
+cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). The whole run said SIGNOFF PASS in 51
+minutes of wall time on 8 cores (41 for the rows, 10 for the planted faults), and so did the core run.
+`signoff/pending` was empty then. The latch has since moved to the falling edge and inverter 1 has gained an output
+clamp, so the table below predates both. The design note "Comparator delay band" gives the runs made since, and
+`signoff/pending` lists what they leave open.
 
 | row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
