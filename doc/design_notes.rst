@@ -509,9 +509,9 @@ ff_hot_low_highrc and 44.3 ns at fs_hot_low. The same deck showed where the time
 The band was placed before any circuit change. Of the bands that the latency and the two clock edges offer, (20, 40]
 and (30, 50] ns lie nearest the window's middle of 36.5 ns. We chose (20, 40], because the window had to narrow
 mostly by speeding the slow hot corners, which moves its middle down. The latch now samples on the falling edge, and
-the latency stays at 70 steps. The own row delay_window holds the mid-scale
-delay from the sources (delay.mid_delay_ns, to o3 at half the supply) within 25.5 to 34.5 ns, which is the band less
-2 ns on each side and less 3.5 ns on each side for the spread across level. The latch clock reaches the latch a few
+the latency stays at 70 steps. The own row delay_window holds the mid-scale delay from the sources
+(delay.mid_delay_ns, to o3 at half the supply) within 25.5 to 34.5 ns, which is the band less 2 ns on each side and
+less 3.5 ns on each side for the spread across level. The latch clock reaches the latch a few
 tenths of a nanosecond after the clock edge, which the 2 ns guard covers together with the latch's setup.
 
 The window then had to narrow from 15.7 ns to 9 ns, mostly by speeding the hot corners at 1.4 V. Each attempt below
@@ -528,8 +528,8 @@ is a run of the scratch mid-scale deck (delay from the sources, in ns), with azl
      - margin 63.1 degrees at ss_cold_lowrc
    * - inverter 1 switch 6/0.5 at 3 uA
      - 20.5, 19.7, 23.6, 27.1, 24.7
-     - the shorter switch no longer matches the mirror's Vsg. With 4/0.5 and 6/0.5 at 2 and 3 uA o1 rested 95 to
-       155 mV above the mirror diode, and at 2 uA fs_hot_low decided before the crossing
+     - the shorter switch no longer matches the mirror's Vsg. With 4/0.5 and 6/0.5 at 1 and 1.5 uA o1 rested 95 to
+       155 mV above the mirror diode, and at 1 uA fs_hot_low decided before the crossing
    * - inverter 1 switch 6/1 at 1.5 uA
      - 35.6, 35.8, 40.7, 50.8, 52.9
      - slower at every corner
@@ -539,11 +539,29 @@ is a run of the scratch mid-scale deck (delay from the sources, in ns), with azl
    * - the same clamp and inverter 1 at 16/1 and 4 uA
      - 27.7, 28.7, 30.8, 36.2, 37.2
      - margin 58.0 degrees, o1 20 to 24 mV from the mirror diode
+   * - the follower's gate on a pfet diode at 1/20 of pbias's current density
+     - 26.3, 27.4, 26.6, 29.2, 30.7
+     - the window's middle moves to 28.5 ns
+   * - the same at 1/8 of pbias's density
+     - 26.9, 27.6, 27.4, 30.5, 31.9
+     - fast_hot (1.6 V) falls to 22.9 ns in the delay bench. Margin 62.6 degrees at ss_cold_lowrc and 76.9 at fs_hot_low, nominal
+       residuals at slow_cold and fs_hot_low as before
+   * - the same at 1/3 of pbias's density
+     - 27.6, 28.3, 28.4, 32.4, 33.5
+     - fast_hot at 24.6 ns
 
 The clamp holds o2 at pbias less a Vgs while the ramp approaches. pbias lies 0.02 V below inverter 2's trip at
 sf_cold_low and 0.08 V above it at fs_hot_low, so o2 starts 0.43 V high at fs_hot_low and the clamp leaves the cold
 corners as they were. A wider follower (4/0.5) or a shorter one (1/0.15) gained at most 0.2 ns at fs_hot_low, and
 the wider one slowed the cold corners by 1 ns through its capacitance on o2.
+
+A gate above pbias, from a pfet diode fed with 0.25 uA from nbias, starts o2 higher still and speeds every hot corner,
+but the gap of about 9 ns between fast_hot at 1.6 V and fs_hot_low at 1.4 V stayed in every variant (9.6, 9.0 and
+8.9 ns), and the row's window is 9 ns wide. At 1/3 of pbias's density, the mid-scale figures of the six corners run
+(fast_hot, fs_hot_low, ff_hot_low_highrc, sf_cold_low, ss_cold_lowrc, tt) with the level spreads of the kept clamp
+would put every level between about 21.8 ns (fast_hot) and 36.8 ns (fs_hot_low), inside the band, while delay_window
+reads 24.6 ns at fast_hot against 25.5 ns. The row's 3.5 ns of room for the spread exceeds fast_hot's own 2.8 ns. That
+variant was run only in the scratch mid-scale deck, not through azloop, levels or the model, so the pbias clamp stays.
 
 With the clamp and the falling-edge latch, the delay bench (``signoff sim`` at each corner, nominal) gives:
 
