@@ -15,12 +15,16 @@ XM5 sp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XM6 sn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT CLAMP
-* A follower from pbias holds the output a few hundred millivolts below inverter 2's trip while the
-* ramp approaches the column, so less swing is left to recover after the crossing. pbias follows that
-* trip, rising above it when hot and falling below it when cold, so the clamp shortens the slow hot
-* delays and leaves the cold ones alone. The pfet opens it in power-down, where the output sits at vss.
+* A follower holds the output a few hundred millivolts below inverter 2's trip while the ramp approaches
+* the column, so less swing is left to recover after the crossing. Its gate sits on a pfet diode at a third
+* of pbias's current density and follows the pfets' Vsg as inverter 2's trip does, 0.09 V above that trip at
+* sf_cold_low and 0.25 V above it at fs_hot_low, so the clamp does most at the slow hot corners.
+* The pfets open it and pull its gate to vdd in power-down, where the output sits at vss.
 XM7 clamp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM8 clamp pbias out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, it loads the output; 4/0.5 gained 0.2 ns hot and lost 1 ns cold
+XM8 clamp cg out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, it loads the output
+XM9 cg nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.25 uA from the 16/2 bias diode
+XM10 cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.33 uA/sq, a third of pbias's diode
+XM11 cg pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire load
 Cw1 out vss 3f

@@ -34,7 +34,7 @@ for the logic current. The datasheet is `doc/datasheet.rst`.
 |---|---|
 | bias | circuits/bias.spice |
 | preamp (floating-gate pair, mirror, C, Cbias, Cos, preset switches), drawn | circuits/preamp.spice, scripts/draw_preamp.py |
-| inverter 1 (current-starved, its switch at the mirror's current density, its output clamped from pbias while the ramp approaches) | circuits/gain_stage.spice |
+| inverter 1 (current-starved, its switch at the mirror's current density, its output clamped while the ramp approaches) | circuits/gain_stage.spice |
 | inverter 2 (current-starved, small) | circuits/second_stage.spice |
 | hold preset reference (replica of inverter 2) | circuits/trip_reference.spice |
 | auto-zero switches, Chold, Chold_ref | circuits/az_switches.spice |
