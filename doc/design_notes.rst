@@ -533,7 +533,7 @@ is a run of the scratch mid-scale deck (delay from the sources, in ns), with azl
    * - inverter 1 switch 6/1 at 1.5 uA
      - 35.6, 35.8, 40.7, 50.8, 52.9
      - slower at every corner
-   * - clamp on o2, a follower 1/0.5 from pbias (chosen)
+   * - clamp on o2, a follower 1/0.5 from pbias
      - 28.7, 29.3, 31.3, 36.3, 37.7
      - margin 62.7 degrees at ss_cold_lowrc
    * - the same clamp and inverter 1 at 16/1 and 4 uA
@@ -546,9 +546,9 @@ is a run of the scratch mid-scale deck (delay from the sources, in ns), with azl
      - 26.9, 27.6, 27.4, 30.5, 31.9
      - fast_hot (1.6 V) falls to 22.9 ns in the delay bench. Margin 62.6 degrees at ss_cold_lowrc and 76.9 at fs_hot_low, nominal
        residuals at slow_cold and fs_hot_low as before
-   * - the same at 1/3 of pbias's density
+   * - the same at 1/3 of pbias's density (chosen)
      - 27.6, 28.3, 28.4, 32.4, 33.5
-     - fast_hot at 24.6 ns
+     - fast_hot at 24.6 ns, margin 62.7 degrees at ss_cold_lowrc
 
 The clamp holds o2 at pbias less a Vgs while the ramp approaches. pbias lies 0.02 V below inverter 2's trip at
 sf_cold_low and 0.08 V above it at fs_hot_low, so o2 starts 0.43 V high at fs_hot_low and the clamp leaves the cold
@@ -557,13 +557,12 @@ the wider one slowed the cold corners by 1 ns through its capacitance on o2.
 
 A gate above pbias, from a pfet diode fed with 0.25 uA from nbias, starts o2 higher still and speeds every hot corner,
 but the gap of about 9 ns between fast_hot at 1.6 V and fs_hot_low at 1.4 V stayed in every variant (9.6, 9.0 and
-8.9 ns), and the row's window is 9 ns wide. At 1/3 of pbias's density, the mid-scale figures of the six corners run
-(fast_hot, fs_hot_low, ff_hot_low_highrc, sf_cold_low, ss_cold_lowrc, tt) with the level spreads of the kept clamp
-would put every level between about 21.8 ns (fast_hot) and 36.8 ns (fs_hot_low), inside the band, while delay_window
-reads 24.6 ns at fast_hot against 25.5 ns. The row's 3.5 ns of room for the spread exceeds fast_hot's own 2.8 ns. That
-variant was run only in the scratch mid-scale deck, not through azloop, levels or the model, so the pbias clamp stays.
+8.9 ns), and the row's window is 9 ns wide. We keep the diode at a third of pbias's density, which puts every level
+of every corner run inside the band and misses delay_window only at fast_hot, where the row's 3.5 ns of room for the
+spread exceeds fast_hot's own 2.8 ns.
 
-With the clamp and the falling-edge latch, the delay bench (``signoff sim`` at each corner, nominal) gives:
+With the clamp's gate on pbias and the falling-edge latch, the delay bench (``signoff sim`` at each corner, nominal)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +623,7 @@ With the clamp and the falling-edge latch, the delay bench (``signoff sim`` at e
      - 5.3
      - met
 
-The same tree gave these figures in nominal ``signoff sim`` runs of 2026-12-25 (levels, azloop and model at each
+The same circuit gave these figures in nominal ``signoff sim`` runs of 2026-12-25 (levels, azloop and model at each
 corner named, the model at 1.4 V):
 
 .. list-table::
@@ -661,11 +660,88 @@ corner named, the model at 1.4 V):
 
 azloop at the other crossings read 75.7 (ff_hot_low_highrc), 74.0 (ff_hot_low_lowrc), 70.9 (fast_hot_dvdd_low) and
 64.7 degrees (slow_cold_dvdd_low). The powerdown bench at fast_hot read 0.113 uA, and ``make demo`` read 64 and 192.
-At fs_hot_low the lowest levels decide 39 to 41 ns after the crossing, so codes 0 to about 35 read one code high
-and level 1 (the centre of code 0) reads 1. In the scratch deck the clamp raised the comparator's supply current at tt
-from 31.8 to 34.8 uA while the ramp lies below the column, which adds about 1.2 uA to a mid-scale conversion's
-average. The power bench was not run.
+At fs_hot_low the lowest levels decided 39 to 41 ns after the crossing, so codes 0 to 35 read one code high and level 1
+(the centre of code 0) read 1. In the scratch deck that clamp raised the comparator's supply current at tt from 31.8
+to 34.8 uA while the ramp lies below the column, which adds about 1.2 uA to a mid-scale conversion's average.
 
-The hot corners at 1.4 V stay above the row's 34.5 ns, so delay_window stays on signoff/pending with its best figure
-(37.7 ns at fs_hot_low). model_centred is met at every corner. Most of what is left is inverter 2's trip point, which
-sits 0.28 V higher at fs_hot_low than at sf_cold_low and which o2 must reach.
+With the gate on the diode at a third of pbias's density, nominal ``signoff sim`` runs of 2026-12-25 gave the figures
+below (levels at fs_hot_low and fast_hot only, the model at 1.4 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mid-scale, from the sources (ns)
+     - five levels, from the sources (ns)
+     - loop margin (deg)
+     - levels error, offset (LSB)
+     - model error, offset (LSB)
+   * - tt
+     - 28.4
+     - 26.1 to 31.1
+     - 71.9
+     - not run
+     - 0, 0
+   * - slow_cold
+     - 32.2
+     - 29.4 to 34.5
+     - 66.1
+     - not run
+     - 0, 0
+   * - fast_hot
+     - 24.6
+     - 21.9 to 27.4
+     - 71.4
+     - 0.0007, +0.0000
+     - 0, 0
+   * - sf_cold_low
+     - 27.6
+     - 25.4 to 30.4
+     - 74.4
+     - not run
+     - 0, 0
+   * - fs_hot_low
+     - 33.5
+     - 30.1 to 36.8
+     - 76.9
+     - 0.0006, -0.0001
+     - 0, 0
+   * - ff_hot_low_highrc
+     - 32.4
+     - 29.7 to 34.8
+     - 75.7
+     - not run
+     - not run
+   * - ss_cold_lowrc
+     - 28.3
+     - 24.4 to 31.5
+     - 62.7
+     - not run
+     - not run
+   * - ff_hot_low_lowrc
+     - 27.9
+     - 25.1 to 31.4
+     - 74.0
+     - not run
+     - not run
+   * - fast_hot_dvdd_low
+     - 24.6
+     - 21.9 to 27.4
+     - not run
+     - not run
+     - not run
+   * - slow_cold_dvdd_low
+     - 32.9
+     - 29.5 to 34.6
+     - not run
+     - not run
+     - not run
+
+The powerdown bench at fast_hot read 0.113 uA, ``make demo`` read 64 and 192, and the loop's margin at
+fast_hot_dvdd_low and slow_cold_dvdd_low was not rerun. The diode adds 0.25 uA, and the supply current with this gate
+was not measured. The power bench was not run.
+
+delay_window stays on signoff/pending with its best figure, 24.6 ns at fast_hot against 25.5 ns, where the lowest
+level decides 21.9 ns after the crossing, 0.1 ns inside the band's 2 ns guard. fast_hot_dvdd_low reads the same,
+and every other corner and crossing meets the row. What is left is the 9 ns between fast_hot at 1.6 V and fs_hot_low at 1.4 V, most of it inverter 2's trip
+point, which o2 must reach.
