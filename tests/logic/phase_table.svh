@@ -12,7 +12,7 @@ localparam int LAST_ROW   = 328;
 // LATENCY AND THE DELAY BAND
 // A latch decision taken on the ramp's latch edge j (E68 is j = 1) is captured one edge later and gives
 // code j - latency_steps + 1. The two register clocks leave extra_clocks() of comparator delay.
-localparam real SAMPLING_SHIFT_NS = 0.0;   // latch sampling instant after the rising clock edge
+localparam real SAMPLING_SHIFT_NS = 10.0;  // the latch samples on the falling edge
 
 function automatic int extra_clocks;
     return latency_steps - 2;
