@@ -922,3 +922,35 @@ delay_window stays on signoff/pending with its best figure, 24.6 ns at fast_hot 
 level decides 21.9 ns after the crossing, 0.1 ns inside the band's 2 ns guard. fast_hot_dvdd_low reads the same,
 and every other corner and crossing meets the row. What is left is the 9 ns between fast_hot at 1.6 V and fs_hot_low at 1.4 V, most of it inverter 2's trip
 point, which o2 must reach.
+
+Offset bench run time
+---------------------
+
+One offset sample took 87 s of CPU at slow_cold, almost all of it in time steps of 0.06 to 1 ns, although the slow
+ramps move the column by 0.02 mV in 20 ns. The comparator harness holds the latch clock low with a pulse source of
+zero amplitude, and ngspice still sets a breakpoint at each of its four corners every clock, so every 20 ns the step
+restarts from a fraction of a nanosecond. The stopped clock now has a period of 1 s. With steps of up to 5 ns the
+same sample takes 22 s and its residuals stay within 0.02 mV of a run with 2 ns steps (0.764, 0.021 and -0.713 mV
+against 0.764, 0.030 and -0.700 mV, ``signoff sim`` at slow_cold without mismatch); 20 ns steps moved the mid-scale
+residual by 0.05 mV and were not taken. The residual window is now +/-5 mV, still wider than the 3 mV limit, so a
+sample that can pass always crosses inside it. The model bench's offset deck shares the harness and gained the same.
+
+Overlap count after a short reset
+---------------------------------
+
+With the falling-edge latch in the model, the logic bench counted one overlap in idle: plate_az closing as
+plate_sig opened. It came from one of the random resets, which fell 5 ns after a rising edge and rose again before the
+next one. The overlap count compares the switches at each rising edge with those at the edge before and leaves out
+edges in reset, so a reset with no rising edge inside it left the ramp's switches as the state before, and the reset's
+own move (every control at once, as an asynchronous reset does) was counted at the next edge. The count now takes the
+state that a falling rst_n leaves as the one before the next edge. The random resets' times follow the seed's draws,
+and the bench draws more of them to avoid ties once the latch's sampling instant moved, which is why this reset
+appeared only then.
+
+Power bench run time
+--------------------
+
+The clock-gated sequencer has 343 cells against 274 and 1.16 pF of net capacitance against 0.79 pF, and its 6.7 us
+transistor run took 43 minutes at tt, over the 35 that the plan allows this one run. A reltol of 3e-3 in place of the
+default 1e-3 took 31% off a 1.3 us run of the same deck (255 s against 367 s, 3264 time points against 5575) and moved
+the wake-up window's average by 0.7% (33.33 uA against 33.09 uA). method=gear was slower than both and was stopped.

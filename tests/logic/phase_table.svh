@@ -251,6 +251,13 @@ function automatic logic [6:0] closed(input logic [6:0] controls, input logic [6
     return result;
 endfunction
 
+// A reset that falls and rises between two rising edges moves the controls with no edge in reset,
+// so the state that it leaves is taken as the one before the next edge.
+always @(negedge rst_n) begin
+    #0.5;
+    closed_before = closed(switches_seen, complements_seen);
+end
+
 // plate_sig against plate_az on both plates, loop_closed against hold_pre on hold
 function automatic bit overlapping(input logic [6:0] was, input logic [6:0] is);
     bit plates, hold;
