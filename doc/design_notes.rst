@@ -569,7 +569,8 @@ comparator decides 1.6 to 2.3 clocks after the crossing, while code 255 saturate
 LSB from the mean. The limit of 1 LSB is met by 1/256 LSB. A level-dependent delay of about 4 ns more at
 ff_hot_low_highrc or fs_hot_low would move part of the range to k + 2 and fail the row. We keep the sequencer's
 latency as it is, because the transistor rows (levels, convert, wakeup) hold with it at every corner, and a change
-of latency would move the common offset of every bench.
+of latency would move the common offset of every bench. The note below keeps the latency and moves the latch's sample to the
+falling edge instead.
 
 Demo in a fresh clone
 ---------------------
@@ -634,8 +635,35 @@ Logic current with gated clocks
 ``signoff sim signoff/havenslope.toml power --corner tt`` of 2026-12-25 on the gated sequencer (346 cells, 1.16 pF of
 net capacitance) gave these currents at 1.5 V, the routed netlist on transistors:
 
-of latency would move the common offset of every bench. The note below keeps the latency and moves the latch's sample to the
-falling edge instead.
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - before gating
+     - gated
+   * - wake-up count
+     - 54.0 uA
+     - 33.4 uA
+   * - auto-zero
+     - not kept
+     - 33.6 uA
+   * - ramp, before a mid-scale crossing
+     - not kept
+     - 43.7 uA
+   * - conversion average with the 15 control buffers
+     - 60.6 uA
+     - 42.6 uA
+   * - power-down with clk running
+     - not measured
+     - 0.356 uA
+
+Power-down meets its 1 uA because the clock port drives only the root gate. The conversion stays above the plan's
+20 uA. Every clock of a conversion still moves the step counter, its clock tree of three clkbuf_2, the gates' own
+clock pins and the decoding that reads the count, and in the ramp the crossing capture and latch_clk add about
+10 uA. The ramp window ends two clocks after a mid-scale crossing, while the capture gate shuts at the crossing, so
+the average reads high for any conversion that crosses before the last clock. The transistor run took 43 minutes,
+above the plan's 35, because the netlist grew from 274 to 346 cells. We have not rerun the whole conversion of
+``make logic-conversion`` on this netlist.
 
 Comparator delay band
 ---------------------
@@ -669,33 +697,6 @@ is a run of the scratch mid-scale deck (delay from the sources, in ns), with azl
 
 .. list-table::
    :header-rows: 1
-
-   * - window
-     - before gating
-     - gated
-   * - wake-up count
-     - 54.0 uA
-     - 33.4 uA
-   * - auto-zero
-     - not kept
-     - 33.6 uA
-   * - ramp, before a mid-scale crossing
-     - not kept
-     - 43.7 uA
-   * - conversion average with the 15 control buffers
-     - 60.6 uA
-     - 42.6 uA
-   * - power-down with clk running
-     - not measured
-     - 0.356 uA
-
-Power-down meets its 1 uA because the clock port drives only the root gate. The conversion stays above the plan's
-20 uA. Every clock of a conversion still moves the step counter, its clock tree of three clkbuf_2, the gates' own
-clock pins and the decoding that reads the count, and in the ramp the crossing capture and latch_clk add about
-10 uA. The ramp window ends two clocks after a mid-scale crossing, while the capture gate shuts at the crossing, so
-the average reads high for any conversion that crosses before the last clock. The transistor run took 43 minutes,
-above the plan's 35, because the netlist grew from 274 to 346 cells. We have not rerun the whole conversion of
-``make logic-conversion`` on this netlist.
 
    * - attempt
      - sf_cold_low, ss_cold_lowrc, tt, ff_hot_low_highrc, fs_hot_low
