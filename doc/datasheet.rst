@@ -58,7 +58,7 @@ Pins
        restarts in power-down
    * - pd
      - input
-     - synchronous, high for power-down
+     - synchronous, high for power-down, which takes two clock edges. A pd of one clock still completes it
    * - start
      - input
      - synchronous, sampled while ready is high and no conversion runs. Held high, it starts a conversion every
@@ -78,9 +78,19 @@ Timing
 
 A conversion takes 328 clocks (6.56 us at 50 MHz). Edge 0 samples start. The gates are preset until edge 9, the
 auto-zero loop is closed from edge 10 to edge 57, the plates move from vaz to the column and the ramp on edges 58
-and 59, and the ramp starts on edge 67. The latch is clocked from edge 68 and the first crossing that the sequencer
-sees sets the code. Edge 327 loads the code and raises valid, and edge 328 starts the next conversion if start is
-high. The diagram below comes from an Icarus run of the sequencer (``scripts/plot_timing.py doc/figures/timing.png``,
+and 59, and the ramp starts on edge 67. The latch is clocked from edge 68 and samples the comparator on the falling
+edge of its clock, half a clock before the rising edge that registers it. The first crossing that the sequencer sees
+sets the code, which is the step of that edge less 70, saturated to 0 and 255. A level at the centre of code k
+therefore reads k when the comparator decides 20 to 40 ns after the ramp passes the column. Edge 327 loads the code
+and raises valid, and edge 328 starts the next conversion if start is high.
+
+Power-down takes two edges, break before make. The first edge that samples pd high opens plate_sig and the loop and
+stops the latch clock. The second closes plate_az and the hold presets whatever pd does by then, and closes the
+preset and opens the bias if pd is still high. Idle closes the preset one edge after plate_az and the hold presets,
+so a pd of one clock leaves every plate and hold node on a switch. Only the clocks of registers that change are
+running. In power-down the root clock gate is shut, so a running clk reaches only that gate.
+
+The diagram below comes from an Icarus run of the sequencer (``scripts/plot_timing.py doc/figures/timing.png``,
 which runs ``doc/timing/timing_trace.sv``).
 
 .. figure:: figures/timing.png
@@ -108,13 +118,16 @@ Every figure says where it comes from:
 
 The runs named below are:
 
-- *whole run*: ``signoff run signoff/havenslope.toml`` of 2026-12-25 on commit 2faf9eb, whose circuits, model, RTL
-  and benches are those of this tree (SIGNOFF PASS);
-- *core run*: ``signoff run signoff/preamp.toml`` of the same day, the drawn core alone (SIGNOFF PASS).
+- *CI run*: ``.ci/run`` of 2026-12-25 in a fresh clone of commit XX_COMMIT, whose ``signoff run
+  signoff/havenslope.toml`` and ``signoff run signoff/preamp.toml`` give the figures;
+- *crossing runs*: ``make crossings`` of the same day on the same circuits, each block's shortest bench at the extra
+  crossings of ``signoff/extra/crossings.toml``.
 
 Corners: tt (tt, 1.5 V, 27 C), slow_cold (ss, 1.4 V, 0 C, resistors and capacitors high), fast_hot (ff, 1.6 V, 85 C,
-resistors and capacitors low), and the crossings ff_hot_low_highrc (ff, 1.4 V, 85 C, high), fs_hot_low (fs, 1.4 V,
-85 C) and sf_cold_low (sf, 1.4 V, 0 C). dvdd equals vdd. The model rows run every corner at vdd = dvdd = 1.4 V.
+resistors and capacitors low), and the crossings fs_hot_low (fs, 1.4 V, 85 C) and sf_cold_low (sf, 1.4 V, 0 C). dvdd
+equals vdd. The model rows run every corner at vdd = dvdd = 1.4 V. The crossing runs add ff_hot_low_highrc (ff,
+1.4 V, 85 C, high), ss_cold_lowrc (ss, 1.4 V, 0 C, low), ff_hot_low_lowrc (ff, 1.4 V, 85 C, low), and fast_hot and
+slow_cold with dvdd 50 mV below vdd.
 
 Transfer function
 -----------------

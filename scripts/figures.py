@@ -712,11 +712,12 @@ def flatten(netlist, instance):
 # POWER-DOWN NODES
 # Each copy's own nodes are those inside it and the column output on its cmp port. In the latch and
 # the kit's cells a node between the channels of two transistors and no gate is the inner node of a
-# series stack, which may sit between two off devices as in any CMOS gate. The latch's slave loop
-# keeps its last decision through power-down, so its nodes may end at either rail.
+# series stack, which may sit between two off devices as in any CMOS gate. latch_clk stops low in
+# power-down, where the master loop holds the last decision and the slave follows it, so the nodes of
+# both loops may end at either rail.
 COPY_OUTPUTS = ("cmp",)
 STACK_SCOPES = ("latch",)
-LATCH_STATE = ("s", "s_n", "q")
+LATCH_STATE = ("m", "m_n", "s", "s_n", "q")
 APART_V = 0.010
 START_V = 0.010
 
