@@ -99,7 +99,7 @@ which runs ``doc/timing/timing_trace.sv``).
 
 The column is not sampled. The comparator follows vin from edge 59 until the ramp crosses it, so vin must be steady
 from edge 59 until the crossing of its code (at most edge 327 for code 255). After the plates switch, the plate comes
-within a quarter LSB of a 10 kOhm, 1 pF column in at most 77 ns (loads bench of the whole run, limit 150 ns), well
+within a quarter LSB of a 10 kOhm, 1 pF column in at most 76.2 ns (loads bench of the CI run, limit 150 ns), well
 before the ramp starts.
 
 Sources of the figures
@@ -135,7 +135,7 @@ Transfer function
 The model converts a level at the centre of every code from 20 mV to VDD - 20 mV at 1.4 V, and searches each of the
 255 transitions to 1/128 LSB. The code error is the code less the ideal code k at the centre of code k, and the common
 offset is its mean over the 256 centres. INL and DNL are taken from the transitions against the straight line through
-the first and the last (endpoint fit). Whole run, model at vdd = dvdd = 1.4 V:
+the first and the last (endpoint fit). CI run, model at vdd = dvdd = 1.4 V:
 
 .. list-table::
    :header-rows: 1
@@ -146,153 +146,123 @@ the first and the last (endpoint fit). Whole run, model at vdd = dvdd = 1.4 V:
      - INL (LSB)
      - DNL (LSB)
    * - tt
-     - 0.996
-     - +0.996
-     - 0.007
+     - 0
+     - 0
+     - 0.015
      - 0.007
    * - slow_cold
-     - 0.996
-     - +0.996
-     - 0.029
+     - 0
+     - 0
+     - 0.026
      - 0.007
    * - fast_hot
-     - 0.996
-     - +0.996
-     - 0.018
+     - 0
+     - 0
+     - 0.019
      - 0.007
-   * - ff_hot_low_highrc
-     - 0.996
-     - +0.996
-     - 0.135
-     - 0.118
    * - fs_hot_low
-     - 0.996
-     - +0.996
-     - 0.124
-     - 0.118
+     - 0
+     - 0
+     - 0.012
+     - 0.007
    * - sf_cold_low
-     - 0.754
-     - +0.246
-     - 0.017
+     - 0
+     - 0
+     - 0.023
      - 0.007
 
-The limits are 1 LSB for the error and 0.5 LSB for the INL. At most corners every centre reads k + 1, because the
-comparator decides 1.6 to 2.3 clocks after the ramp crosses the column. Code 255 cannot read 256, so its error is 0
-and the largest error after removing the mean is exactly 255/256 LSB. The transfer itself is straight to within the
-search's resolution. At ff_hot_low_highrc and fs_hot_low the delay exceeds 2 clocks, so the first transition moves
-to the foot of the ramp and code 1 is 0.88 LSB wide. At sf_cold_low the delay is about 1.45 clocks and the centres
-read k or k + 1.
+The limits are 1 LSB for the error and 0.5 LSB for the INL, and the common offset is held within 0.5 LSB by an own row.
+Every code centre reads its own code at every corner, because the comparator decides inside the band of 20 to 40 ns
+that the falling-edge latch and the latency of 70 steps give (see Offset and delay).
 
 .. figure:: figures/transfer.png
 
-   Transfer and INL/DNL at tt, 1.4 V (model, whole run), from ``scripts/plot_datasheet.py``.
+   Transfer and INL/DNL at tt, 1.4 V (model, CI run), from ``scripts/plot_datasheet.py``.
 
 The model agrees with the transistors. At tt the whole column (transistors, extracted preamp) and the model, both in
-the agreement bench of the whole run, read 1, 251, 65, 193 and 129 at the centres of codes 0, 250, 64, 192 and 128,
-a largest difference of 0 LSB against a limit of 1 LSB. On transistors alone, the levels bench of the whole run reads
-the same five levels within 0.0007 LSB of their common offset of +1.00 LSB at tt, slow_cold, fast_hot and the hot
-crossings, and within 0.60 LSB of +0.40 LSB at sf_cold_low (limits 1 LSB and 3 LSB).
+the agreement bench of the CI run, read the same code at the centres of codes 0, 250, 64, 192 and 128, a largest
+difference of 0 LSB against a limit of 1 LSB. On transistors alone, the levels bench of the CI run reads each of the
+five levels as its own code at every corner, within 0.0007 LSB after a common offset of at most 0.0001 LSB (limits 1
+LSB and 3 LSB).
 
 Offset and delay
 ----------------
 
 The residual offset after auto-zero, referred to the column, lies within 3 mV in each of 30 mismatch samples at
-slow_cold: -0.03 to 1.45 mV at 20 mV, -0.34 to 0.35 mV at mid-scale and -1.33 to 0.00 mV at VDD - 20 mV
-(transistors, whole run). Before auto-zero the same samples read -27.4 to 21.1 mV at mid-scale.
+slow_cold: -0.07 to 1.41 mV at 20 mV, -0.39 to 0.38 mV at mid-scale and -1.41 to 0.00 mV at VDD - 20 mV
+(transistors, CI run). Before auto-zero the same samples read -27.4 to 21.0 mV at mid-scale. Without mismatch the
+top residual is -1.09 mV at sf_cold_low and -0.75 mV at fs_hot_low.
 
 .. figure:: figures/residual_offset.png
 
-   Residual offset after auto-zero at the three levels, 30 mismatch samples at slow_cold (transistors, whole run);
+   Residual offset after auto-zero at the three levels, 30 mismatch samples at slow_cold (transistors, CI run);
    the dashed lines are the 3 mV limit.
 
-Without mismatch the residual falls by about 1.5 mV across the range at every corner, from +0.74 to +1.04 mV at the
-centre of code 0 to -0.58 to -0.96 mV at the centre of code 253 (transistors, characterised by the model bench of the
-whole run at 1.4 V). The model takes this slope as its offset against level.
+Without mismatch the residual falls by about 1.5 mV across the range at every corner. The model takes this slope as its
+offset against level.
 
 .. figure:: figures/offset_level.png
 
-   Offset after auto-zero against level, nominal device, at 1.4 V (transistors, model bench of the whole run).
+   Offset after auto-zero against level, nominal device, at 1.4 V (transistors, model bench of the CI run).
 
-The comparator delay at the ramp's slope, from the plates' crossing to o3, is 31.0 to 35.9 ns at tt and 24.9 to
-45.3 ns over every corner, with a spread across level of 4.5 to 5.7 ns (limit 10 ns, stretch; transistors, whole run).
-The model bench measures it at 1.4 V from the static decision point instead: 35.2 to 36.0 ns at tt, 28.5 to 44.0 ns
-over every corner.
+A code centre reads its own code when the comparator decides 20 to 40 ns after the ramp passes the column. The delay
+from the sources' crossing to o3 at mid-scale is 28.4 ns at tt, 32.2 ns at slow_cold, 24.6 ns at fast_hot, 27.7 ns at
+sf_cold_low and 33.6 ns at fs_hot_low, and 24.3 to 32.9 ns at the extra crossings (delay bench, transistors, CI run and
+crossing runs). Its spread across level is 5.4 to 7.0 ns (limit 10 ns, stretch). The own row delay_window asks 25.5 to
+34.5 ns at mid-scale, so that the band keeps 2 ns on each side after the level spread, and fast_hot misses it by 0.9 ns.
+There the lowest level decides 21.9 ns after the crossing, inside the band by 1.9 ns.
 
 .. figure:: figures/delay.png
 
-   Comparator delay against level at every corner (transistors, delay bench of the whole run).
+   Comparator delay against level at every corner (transistors, delay bench of the CI run).
 
 Wake-up and power-down
 ----------------------
 
 ready rises 2.57 us after pd falls at every corner (limit 4 us), and the first conversion after ready reads the same
-code as a settled one (0 LSB shift, limit 1 LSB; transistors, whole run). The analog bias settles earlier: nbias,
-pbias, vpre, vaz and vtrip are all within 1 mV of their final values 1.41 us (fast_hot) to 2.57 us (slow_cold) after
-bias_en rises (transistors, model bench of the whole run at 1.4 V). The model leaves its comparator undecided until
-then.
+code as a settled one (0 LSB shift, limit 1 LSB; transistors, CI run). The analog bias settles earlier, within 1 mV of
+its final values 1.7 us after bias_en rises at tt (transistors, model bench of the CI run at 1.4 V). The model leaves
+its comparator undecided until then.
 
 In power-down the bias is off, every node is clamped to a rail or driven, the preset switches hold the gates at vpre
 and the code holds. Two columns started with every node at vss and at vdd end with no analog or gate-driving node more
-than 10 mV apart at slow_cold, fast_hot and ff_hot_low_highrc. The analog supply draws 0.111 uA at fast_hot and
-0.091 uA at ff_hot_low_highrc once settled, the larger of the two starts (limit 0.5 uA; transistors, powerdown runs
-of ``signoff sim``).
+than 10 mV apart at slow_cold and fast_hot (CI run) and at ff_hot_low_highrc (crossing runs). The latch keeps its last
+decision in its own loops and may end at either rail. The analog supply draws 0.113 uA at fast_hot once settled, the
+larger of the two starts (limit 0.5 uA; transistors, CI run), and 0.093 uA at ff_hot_low_highrc (crossing runs).
+With clk running, the logic draws XX_LOGICPD uA at tt (own limit 1 uA), the routed sequencer on transistors with its
+net capacitance and the 15 control buffers (power bench, CI run), since the root clock gate is shut.
 
 Loads
 -----
 
-One column's comparator adds 364 to 461 fF to its column line during a conversion, and 352 to 404 fF to the shared
-ramp while it rises (transistors with the extracted preamp, loads bench of the whole run, every corner). The ramp
+One column's comparator adds 364 to 451 fF to its column line during a conversion, and 352 to 404 fF to the shared
+ramp while it rises (transistors with the extracted preamp, loads bench of the CI run, every corner). The ramp
 buffer of an array of N columns therefore drives N times about 0.4 pF. The column load is taken from the charge that
 the column source delivers at two levels after the plates switch, so the switches' injection drops out. The ramp load
 is the ramp source's current over its slope, less the bench's own 0.5 pF line.
 
 After the plates switch to the column (edge 59), the plate settles within a quarter LSB of a 10 kOhm, 1 pF column in
-69.9 to 77.3 ns at every corner (limit 150 ns; loads bench of the whole run), so the column may be driven up to edge 59
+69.9 to 76.2 ns at every corner (limit 150 ns; loads bench of the CI run), so the column may be driven up to edge 59
 and must then stay steady until its crossing.
 
 Supply current
 --------------
 
-.. list-table::
-   :header-rows: 1
+The analog supply draws XX_SUPPLY uA at tt and 1.5 V, averaged over one conversion with its auto-zero, start edge to
+start edge (limit 80 uA; transistors, power bench of the CI run). An earlier run at the other corners, ``signoff sim
+signoff/havenslope.toml power --corner slow_cold,fast_hot,ff_hot_low_highrc,fs_hot_low,sf_cold_low --samples 0`` of
+2026-12-25 on commit 1b5114c, read 24.1, 44.3, 27.7, 29.6 and 28.6 uA. It predates inverter 1's output clamp, whose
+gate diode adds 0.25 uA and whose follower conducts while the ramp lies below the column, and was not repeated.
 
-   * - Corner
-     - Analog supply over a conversion (uA)
-     - Run
-   * - tt
-     - 33.1
-     - whole run (limit 80 uA)
-   * - slow_cold
-     - 24.1
-     - supply run
-   * - fast_hot
-     - 44.3
-     - supply run
-   * - ff_hot_low_highrc
-     - 27.7
-     - supply run
-   * - fs_hot_low
-     - 29.6
-     - supply run
-   * - sf_cold_low
-     - 28.6
-     - supply run
-
-The averages run over one conversion with its auto-zero, start edge to start edge (transistors). The *supply run* is
-``signoff sim signoff/havenslope.toml power --corner slow_cold,fast_hot,ff_hot_low_highrc,fs_hot_low,sf_cold_low
---samples 0`` of 2026-12-25 on commit 1b5114c, when the power bench was still a plain deck. Its column deck simulated
-the same circuits as the whole run's, which read the same 33.1 uA at tt.
-
-The logic supply draws 60.6 uA at tt over the same conversion, more than the analog column (transistors, whole run).
-Of that, 0.90 uA goes to the 15 control buffers and 59.7 uA to the routed sequencer, whose 270 cells run at transistor
-level with the kit's cell SPICE, junction areas from each device's width and the extracted capacitance of every net.
-A whole conversion on transistors takes about half an hour, so the power bench averages one window of each phase
-and weighs them by the phases' lengths: 58.5 uA over the 67 clocks of preset, auto-zero and settling, 60.1 uA over the
-261 clocks of ramp and count. The wake-up count draws 54.0 uA. ``make logic-conversion`` of 2026-12-25 simulated one
-whole conversion of the same routed netlist and read 59.98 uA and code 128, 0.4 % above the windows. It ran on the tree
-of commit 48a073f, whose flow gave the same netlist and parasitics. We have not split the logic current by cell. The
-wake-up count, in which only the 7-bit timer changes, still draws 54.0 uA, which points to the clock tree and the
-clock pins of the 51 flip-flops as its main part.
+The logic supply draws XX_LOGIC uA at tt over the same conversion (transistors, power bench of the CI run). Of that,
+XX_BUFFERS uA goes to the 15 control buffers and XX_NETLIST uA to the routed sequencer, whose 343 cells run at
+transistor level with the kit's cell SPICE, junction areas from each device's width and the extracted capacitance of
+every net. A whole conversion on transistors takes too long for CI, so the power bench averages one window of each
+phase and weighs them by the phases' lengths: XX_AZ uA over the 67 clocks of preset, auto-zero and settling and
+XX_RAMP uA over the 261 clocks of ramp and count. The wake-up count draws XX_WAKE uA. Clock gating took the
+conversion's logic current from 60.6 uA to this figure. The ramp window ends two clocks after a mid-scale crossing,
+while the capture's clock gate shuts at the crossing, so the average reads high for a conversion that crosses earlier.
+The whole conversion of ``make logic-conversion`` was not rerun on the gated netlist.
 
 Noise
 -----
@@ -303,8 +273,8 @@ by noiseless servos. The preamp output's noise from 25 kHz to 10 GHz, divided by
 0.39 to 0.51 mV rms referred to the column (0.43 mV at tt), about 0.08 LSB. Auto-zero cancels what lies below about
 1/(2 pi 6.56 us), and integrating from 1 kHz instead changes the result by under 1 %. The kT/C that auto-zero leaves on
 the two 1 pF hold capacitors adds 22 to 25 uV through Cos/C. The column's 10 kOhm source and the ramp's 1 kOhm are
-noiseless in this bench, since their noise belongs to the pixel and the ramp buffer (noise bench of the whole run,
-every corner; transistors with the extracted preamp).
+noiseless in this bench, since their noise belongs to the pixel and the ramp buffer (noise bench of the CI run,
+every corner; transistors with the extracted preamp). The CI run read 0.39 to 0.53 mV rms over its five corners.
 
 Area and layout
 ---------------
@@ -319,21 +289,18 @@ schematic in netgen (37 devices, 11 ports), and adds 345.5 fF of wiring capacita
    capacitor array with its dummy ring on the left, the mirror, pair and tail rows with their dummies and the preset
    switches in the middle, and the shunt resistor on the right.
 
-The sequencer, routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd at 50 MHz, has 270 cells (3014 um2 of cells,
-half the 6026 um2 core) on a 6676 um2 die, with no route violation and a worst slack of 2.59 ns for setup at
-ss_100C_1v40 and 0.14 ns for hold at ff_n40C_1v65, each with a 5% derate (``make flow``, timed by the flow bench of
-the whole run). The bias, the gain stages, the switches, the hold capacitors and the latch are not drawn yet.
+The sequencer, routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd at 50 MHz, has 343 cells (3293 um2 of
+cells, about half the 6756 um2 core) on a 7316 um2 die, with no route violation and a worst slack of 1.40 ns for setup
+at ss_100C_1v40 and 0.14 ns for hold at ff_n40C_1v65, each with a 5% derate (``make flow``, timed by the flow bench of
+the CI run). The bias, the gain stages, the switches, the hold capacitors and the latch are not drawn yet.
 
 Known limits
 ------------
 
-- The comparator decides 1.4 to 2.3 clocks after the crossing, so most code centres read one code high and the
-  common offset is +0.25 to +1.0 LSB. At ff_hot_low_highrc and fs_hot_low the delay is within about 4 ns of the point
-  where part of the range would read two codes high.
-- The largest code error of the model meets its 1 LSB limit by 1/256 LSB, because code 255 saturates while the others
-  read k + 1.
-- The logic draws more than the analog column. Its figure comes from phase windows, checked once against a whole
-  conversion.
-- Only the preamp is drawn. signoff labels the whole run's rows "on the schematic", because every other block is a
-  schematic with estimated wire loads.
+- The comparator's mid-scale delay at fast_hot, 24.6 ns, lies 0.9 ns below the own row delay_window, whose window
+  keeps 2 ns of the 20 to 40 ns band free on each side. Every level still reads its own code there.
+- The logic draws XX_LOGIC uA over a conversion, above the plan's aim of 20 uA, and its figure comes from phase
+  windows.
+- Only the preamp is drawn. signoff labels the CI run's column rows "on the schematic", because every other block is
+  a schematic with estimated wire loads.
 - Noise is an estimate from .noise, not from a periodic analysis.

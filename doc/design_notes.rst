@@ -955,3 +955,69 @@ The clock-gated sequencer has 343 cells against 274 and 1.16 pF of net capacitan
 transistor run took 43 minutes at tt, over the 35 that the plan allows this one run. A reltol of 3e-3 in place of the
 default 1e-3 took 31% off a 1.3 us run of the same deck (255 s against 367 s, 3264 time points against 5575) and moved
 the wake-up window's average by 0.7% (33.33 uA against 33.09 uA). method=gear was slower than both and was stopped.
+
+Latch state in power-down
+-------------------------
+
+The first CI run after the merge read nodes_apart = 2 at slow_cold and fast_hot: the latch's m and m_n ended at
+opposite rails from the two starts. latch_clk stops low in power-down, and with the latch now sampling on the falling
+edge its master loop is closed while the clock is low, so it keeps whatever it held, and the slave follows it. Both
+nodes are driven by the master's own loop to a rail, as the slave's were with the rising-edge latch, so nothing
+floats. The node count now takes the master loop's nodes, like the slave's, as held state that may end at either
+rail but not between them. The same run folders then read nodes_apart = 0 at both corners.
+
+Crossings after the margins work
+--------------------------------
+
+``make crossings JOBS=4`` of 2026-12-25 on commit c17930d ran each block's shortest bench at the extra crossings, the
+preamp extracted, without mismatch. Residuals are nominal, taken against the sources. The make target exits 1 because
+delay_window misses at fast_hot_dvdd_low, as it does at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - levels error, offset (LSB)
+     - loop margin (deg)
+     - mid-scale delay, spread (ns)
+     - residual 20 mV / mid / top (mV)
+     - wake-up
+     - power-down current, nodes apart
+   * - ff, 85 C, 1.4 V, high res and cap
+     - 0.0006, -0.0001
+     - 75.7
+     - 32.4, 5.4
+     - 0.83 / 0.04 / -0.62
+     - 2.57 us, shift 0
+     - 0.093 uA, 0
+   * - ss, 0 C, 1.4 V, low res and cap
+     - 0.0006, -0.0001
+     - 62.7
+     - 28.4, 7.4
+     - 0.88 / -0.01 / -1.15
+     - 2.57 us, shift 0
+     - 0.0001 uA, 0
+   * - ff, 85 C, 1.4 V, low res and cap
+     - 0.0006, -0.0001
+     - 74.0
+     - 28.0, 6.5
+     - 0.96 / 0.04 / -0.74
+     - 2.57 us, shift 0
+     - 0.094 uA, 0
+   * - fast_hot, dvdd 1.55 V
+     - 0.0007, +0.0000
+     - 70.9
+     - 24.7, 5.8
+     - 0.91 / -0.03 / -0.87
+     - 2.57 us, shift 0
+     - 0.178 uA, 0
+   * - slow_cold, dvdd 1.35 V
+     - 0.0006, -0.0001
+     - 64.7
+     - 33.0, 5.5
+     - 0.77 / 0.03 / -0.71
+     - 2.57 us, shift 0
+     - 0.0001 uA, 0
+
+Every level reads its own code at every crossing, and no row other than delay_window misses. The loop's least margin
+is 62.7 degrees at ss_cold_lowrc, against the plan's aim of 55.

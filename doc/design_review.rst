@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below is a failing case worked through by hand on
 the plan, with the fix that went into the design from the first cut. The last column names the bench that covers it
-and the run that exercised it: "whole run" and "core run" are the runs that the README's results name, with the
-preamp extracted from its layout, at the corners that each row names.
+and the run that exercised it: "whole run" and "core run" are ``signoff run signoff/havenslope.toml`` and ``signoff
+run signoff/preamp.toml`` of 2026-12-25 on commit 2faf9eb, before the margins work, with the preamp extracted from
+its layout, at the corners that each row names. The last section gives the runs since.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +103,8 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed by reading its netlists and waveforms and by running its benches at the crossings of the
-specification's ranges. Each finding is a failing case seen there. "whole run" and "core run" are the runs that the
-README's results name; "crossing runs" are ``signoff sim signoff/extra/crossings.toml BENCH --corner ... --samples 0``
+specification's ranges. Each finding is a failing case seen there. "whole run" and "core run" are the runs named
+above; "crossing runs" are ``signoff sim signoff/extra/crossings.toml BENCH --corner ... --samples 0``
 of 2026-12-25, whose table is in the design notes.
 
 .. list-table::
@@ -200,11 +201,88 @@ of 2026-12-25, whose table is in the design notes.
        itself cannot print a hint.
      - ``make demo`` and ``make demo VIN=0.5`` at tt: 65 and 193 for 64.0 and 192.0, then 84 and 84 for 83.7;
        ``make demo VIN=2`` stops with the range.
+
+Review of the margins plan
+--------------------------
+
+The plan for a centred transfer, a clock-gated sequencer, a two-edge power-down entry and a CI that fits two cores was
+reviewed by reading the design as built. "CI run" is the clean-clone run of ``.ci/run`` that the README's results
+name, and "crossing runs" are ``make crossings`` on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR8
+     - The delay window (24.9 to 45.3 ns) was wider than a band of one clock and had no place, so most centres read
+       k + 1, code 255 saturated and the model's every-code error sat at 255/256 LSB. Inverter 2, the plan's lever,
+       carries about 1 ns.
+     - serious
+     - The latch samples on the falling edge, so with the latency of 70 steps a centre reads k for a delay in (20, 40]
+       ns. A follower on inverter 1's output, its gate on a small pfet diode from nbias, holds o2 below inverter 2's
+       trip while the ramp approaches, which cuts the hot corners' delay by 6 to 11 ns. Rows delay_window (25.5 to
+       34.5 ns at mid-scale) and model_centred (within 0.5 LSB) were written before the change. Design note
+       "Comparator delay band".
+     - CI run: model_centred 0 LSB and model_codes 0 LSB at every corner; levels read every level as its own code at
+       every corner and crossing (0.0007 LSB at most); delay_window met at four corners and missed at fast_hot
+       (24.6 ns against 25.5 ns), on signoff/pending with five recorded attempts. Logic bench: delays of 21 and 39 ns read k, 19 ns reads k - 1 and 41 ns reads k + 1.
+   * - DR9
+     - Once leaves are drawn, no bench simulates the wires between them.
+     - serious
+     - Not built yet. Only the preamp is drawn, and the other leaves keep their estimated wire loads.
+     - Nothing yet. The leaves and the drawn column are later work.
+   * - DR10
+     - A one-clock pd left the two-edge entry half done, so the next conversion auto-zeroed with floating plates.
+     - serious
+     - The first edge that samples pd opens plate_sig and the loop and stops latch_clk, the second closes plate_az
+       and the hold presets whatever pd does, and idle closes the preset one edge later. Design note "Power-down
+       entry in one edge".
+     - Logic bench: power-down at every step of a conversion and after 1 to 130 clocks of wake-up, with a pd of one
+       clock and of six, then a conversion; failures 0 and overlaps 0 (CI run, and ``make test``).
    * - DR11
      - trip_reference's pull-up sat in a parent that the drawn column cannot hold, and the replica's sp lay between
        two off pfets.
      - serious
      - The pull-up is in second_stage, the replica's pd_n is bias_en and its pd is vss, and trip_reference is wiring
-       only.
-     - powerdown runs from two starts: before the fix sp ended 61 mV apart at slow_cold; after it nodes_apart is 0 of
-       85 at tt, slow_cold, fast_hot and ff_hot_low_highrc (design notes, "Trip reference in power-down").
+       only. Design note "Trip reference in power-down".
+     - powerdown from two starts: before the fix sp ended 61 mV apart at slow_cold. CI run: nodes_apart 0 at
+       slow_cold and fast_hot, crossing runs: 0 at ff_hot_low_highrc.
+   * - DR12
+     - The CI's cost and its six corners exceeded the plan's own caps.
+     - serious
+     - CI runs tt, slow_cold, fast_hot, sf_cold_low and fs_hot_low; ff_hot_low_highrc and its rows moved to the extra
+       crossings. The comparator harness no longer sets breakpoints with a stopped latch clock (design note "Offset
+       bench run time"), and the routed sequencer's transistor decks run at a reltol of 3e-3 (design note "Power
+       bench run time"). .ci/run prints its wall and CPU time.
+     - CI run: XX_CITIME. The power bench's routed run took XX_POWERMIN.
+   * - Hold step row
+     - The az_switches row allowed more than the residual budget's share for injection.
+     - minor
+     - The row is +/-0.4 mV at the hold nodes in the plan. Not built yet, with the drawn leaves.
+     - Nothing yet.
+   * - Bias and second_stage rows
+     - The bias row's 2 us could fail on the schematic, and the second_stage row had no budget.
+     - minor
+     - Both are set in the plan. Not built yet, with the drawn leaves.
+     - Nothing yet.
+   * - Latency of 70
+     - The latency was written in scripts/power.py, the logic bench's ideal code and the ideal parameter file.
+     - minor
+     - The latency stays 70 steps. The logic bench takes it from the sequencer's LATENCY and the latch's sampling
+       instant from one constant, and the ideal parameter file gives a delay of 30 ns, the band's middle.
+     - Logic bench in the CI run: failures 0.
+   * - Inner stack nodes
+     - Kit cells and the latch hold inner stack nodes between two off devices in power-down.
+     - minor
+     - The powerdown bench leaves out the latch's eight inner stack nodes by name and counts every other node.
+     - CI run: nodes_apart 0.
+   * - Macro budget
+     - The macro's power-down budget must hold the kit flops' leakage at ff and 100 C.
+     - minor
+     - Not built yet. The logic's own power-down current is an own row at tt, at most 1 uA.
+     - CI run: logic_pd_current XX_LOGICPD.

@@ -64,69 +64,77 @@ the centre of code k reads k when the comparator decides 20 to 40 ns after the r
 
 ## Results
 
-"whole run" is `signoff run signoff/havenslope.toml` of 2026-12-25 on commit 2faf9eb, whose circuits, benches, model,
-RTL and rows were those of this tree before the delay band was placed, and "core run" is `signoff run
-signoff/preamp.toml` of the same day. Both simulate the preamp from its extracted layout (capacitance only) and every
-other analog block from its schematic, with junction areas and estimated wire loads. signoff labels the whole run's
-rows "on the schematic" because of those other blocks; the run folders' cells.spice says "preamp, extracted by Magic".
-The model rows run every corner at vdd = dvdd = 1.4 V. The crossings are ff_hot_low_highrc (ff, 85 C, 1.4 V, res and
-cap high), fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). The whole run said SIGNOFF PASS in 51
-minutes of wall time on 8 cores (41 for the rows, 10 for the planted faults), and so did the core run.
-`signoff/pending` was empty then. The latch has since moved to the falling edge and inverter 1 has gained an output
-clamp, so the table below predates both. The design note "Comparator delay band" gives the runs made since, and
-`signoff/pending` lists what they leave open.
+"CI run" is `.ci/run` of 2026-12-25 in a fresh clone of commit XX_COMMIT with `../shared` beside it. Its `signoff run
+signoff/havenslope.toml` simulates the preamp from its extracted layout (capacitance only) and every other analog block
+from its schematic, with junction areas and estimated wire loads, so signoff labels those rows "on the schematic"; the
+run folders' cells.spice says "preamp, extracted by Magic". Its `signoff run signoff/preamp.toml` judges the drawn core
+alone. The model rows run every corner at vdd = dvdd = 1.4 V. CI runs five corners: tt, slow_cold and fast_hot, and the
+crossings fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). "crossing runs" are `make crossings` of the
+same day on the same circuits, at the five crossings of `signoff/extra/crossings.toml`. The CI run said SIGNOFF OPEN for
+havenslope, with delay_window alone failing and on `signoff/pending`, and SIGNOFF PASS for preamp. It took XX_WALL
+minutes of wall time and XX_CPU CPU minutes on 8 cores, as `.ci/run` printed, while the crossing runs shared the
+machine for its first XX_SHARE minutes.
 
 | row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
-| convert_error | convert.max_abs_error_lsb | at most 4 LSB | tt | 1.00 LSB (codes 65 and 193 for 64 and 192) | transistors, whole run |
-| convert_valid | convert.valid_edges | 2 | tt | 2 | transistors, whole run |
-| levels_error | levels.max_error_lsb | at most 1 LSB | tt, slow_cold, fast_hot and the crossings | 0.0007 LSB at the first five, 0.60 LSB at sf_cold_low | transistors, whole run |
-| levels_offset | levels.common_offset_lsb | within 3 LSB | the same | +1.00 LSB at the first five, +0.40 LSB at sf_cold_low | transistors, whole run |
-| residual_low | offset.residual_low_mv | within 3 mV, 30 samples | slow_cold | -0.03 to 1.45 mV | transistors, whole run |
-| residual_mid | offset.residual_mid_mv | within 3 mV, 30 samples | slow_cold | -0.34 to 0.35 mV | transistors, whole run |
-| residual_high | offset.residual_high_mv | within 3 mV, 30 samples | slow_cold | -1.33 to 0.00 mV | transistors, whole run |
-| raw_offset (stretch) | offset.raw_offset_mv | printed | slow_cold | -27.4 to 21.1 mV | transistors, whole run |
-| loop_margin | azloop.phase_margin_deg | at least 50 degrees | tt / slow_cold / fast_hot | 72.0 / 66.4 / 71.5 degrees, 74.4 to 77.0 at the crossings | transistors, whole run |
-| wake_ready | wakeup.ready_us | at most 4 us | every corner | 2.57 us | transistors, whole run |
-| wake_code | wakeup.code_shift_lsb | at most 1 LSB | every corner | 0 LSB | transistors, whole run |
-| pd_current | powerdown.analog_current_ua | at most 0.5 uA | fast_hot | 0.111 uA settled, the larger of the two starts | transistors, powerdown runs |
-| supply_current | power.analog_current_ua | at most 80 uA | tt | 33.1 uA | transistors, whole run |
-| logic_current (stretch) | power.logic_current_ua | printed | tt | 60.6 uA: routed sequencer 59.7 uA (phase windows), control buffers 0.90 uA | transistors, whole run |
-| delay_spread (stretch) | delay.spread_ns | at most 10 ns | every corner | 4.5 to 5.7 ns | transistors, whole run |
-| model_codes | model.max_error_lsb | at most 1 LSB | every corner, 1.4 V | 0.996 LSB, 0.754 LSB at sf_cold_low | model, whole run |
-| model_offset (stretch) | model.common_offset_lsb | printed | every corner, 1.4 V | +0.996 LSB, +0.246 LSB at sf_cold_low | model, whole run |
-| model_inl (stretch) | model.inl_lsb | at most 0.5 LSB | every corner, 1.4 V | 0.007 to 0.135 LSB | model, whole run |
-| model_agreement | agreement.max_diff_lsb | at most 1 LSB | tt | 0 LSB (1, 251, 65, 193, 129 on both) | model and transistors, whole run |
-| logic_bench | logic.failures | 0 | no corner | 0 | model in Icarus, whole run |
-| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | RTL in Icarus, whole run |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 2.59 / 4.84 ns | routed sequencer, whole run |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 0.92 / 0.14 ns | routed sequencer, whole run |
-| flow_violations | flow.route_violations | 0 | none | 0 | routed sequencer, whole run |
-| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | 165.7 / 122.6 / 210.2 mV | extracted preamp, core run |
+| convert_error | convert.max_abs_error_lsb | at most 4 LSB | tt | 0.0003 LSB (codes 64 and 192 for 64 and 192) | transistors, CI run |
+| convert_valid | convert.valid_edges | 2 | tt | 2 | transistors, CI run |
+| levels_error | levels.max_error_lsb | at most 1 LSB | every corner | 0.0007 LSB at most, every level reads its own code | transistors, CI run |
+| levels_offset | levels.common_offset_lsb | within 3 LSB | every corner | -0.0001 to +0.0001 LSB | transistors, CI run |
+| residual_low | offset.residual_low_mv | within 3 mV, 30 samples | slow_cold | -0.07 to 1.41 mV | transistors, CI run |
+| residual_mid | offset.residual_mid_mv | within 3 mV, 30 samples | slow_cold | -0.39 to 0.38 mV | transistors, CI run |
+| residual_high | offset.residual_high_mv | within 3 mV, 30 samples | slow_cold | -1.41 to 0.00 mV | transistors, CI run |
+| raw_offset (stretch) | offset.raw_offset_mv | printed | slow_cold | -27.4 to 21.0 mV | transistors, CI run |
+| loop_margin | azloop.phase_margin_deg | at least 50 degrees | every corner | 71.9 / 66.1 / 71.4 degrees at tt / slow_cold / fast_hot, 74.4 and 76.9 at sf_cold_low and fs_hot_low | transistors, CI run |
+| wake_ready | wakeup.ready_us | at most 4 us | every corner | 2.57 us | transistors, CI run |
+| wake_code | wakeup.code_shift_lsb | at most 1 LSB | every corner | 0 LSB | transistors, CI run |
+| pd_current | powerdown.analog_current_ua | at most 0.5 uA | fast_hot | 0.113 uA settled, the larger of the two starts | transistors, CI run |
+| supply_current | power.analog_current_ua | at most 80 uA | tt | XX_SUPPLY uA | transistors, CI run |
+| logic_current (stretch) | power.logic_current_ua | printed | tt | XX_LOGIC uA: routed sequencer XX_NETLIST uA (phase windows), control buffers XX_BUFFERS uA | transistors, CI run |
+| delay_spread (stretch) | delay.spread_ns | at most 10 ns | every corner | 5.4 to 7.0 ns | transistors, CI run |
+| model_codes | model.max_error_lsb | at most 1 LSB | every corner, 1.4 V | 0 LSB | model, CI run |
+| model_offset (stretch) | model.common_offset_lsb | printed | every corner, 1.4 V | 0 LSB | model, CI run |
+| model_inl (stretch) | model.inl_lsb | at most 0.5 LSB | every corner, 1.4 V | 0.012 to 0.026 LSB | model, CI run |
+| model_agreement | agreement.max_diff_lsb | at most 1 LSB | tt | 0 LSB | model and transistors, CI run |
+| logic_bench | logic.failures | 0 | no corner | 0 | model in Icarus, CI run |
+| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | RTL in Icarus, CI run |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 1.40 / 4.41 ns | routed sequencer, CI run |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 0.84 / 0.14 ns | routed sequencer, CI run |
+| flow_violations | flow.route_violations | 0 | none | 0 | routed sequencer, CI run |
+| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | XX_HEADROOM mV | extracted preamp, CI run |
 
 The project's own rows, from the same runs:
 
 | row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
-| loop_point_gates | azloop.op_distance_gates_mv | at most 1 mV | every corner | 0.061 mV at most | transistors, whole run |
-| loop_point_outputs | azloop.op_distance_outputs_mv | at most 50 mV | every corner | 0.85 mV at most | transistors, whole run |
-| loop_step_agreement | azloop.margin_difference_deg | at most 5 degrees | every corner | 1.2 to 4.1 degrees | transistors, whole run |
-| wake_settled_error | wakeup.settled_abs_error_lsb | at most 4 LSB | every corner | 1.00 LSB at most | transistors, whole run |
-| residual_crossings | offset.residual_high_mv | within 3 mV | sf_cold_low / fs_hot_low | -0.99 / -0.75 mV | transistors, whole run |
-| pd_current_low_supply | powerdown.analog_current_ua | at most 0.5 uA | ff_hot_low_highrc | 0.091 uA settled, the larger of the two starts | transistors, powerdown runs |
-| nodes_apart | powerdown.nodes_apart | 0 | slow_cold / fast_hot / ff_hot_low_highrc | 0 of 85 at each | transistors, powerdown runs |
-| vin_settle | loads.vin_settle_ns | at most 150 ns | every corner | 69.9 to 77.3 ns | transistors, whole run |
-| column_load (stretch) | loads.column_load_ff | printed | every corner | 364 to 461 fF | transistors, whole run |
-| ramp_load (stretch) | loads.ramp_load_ff | printed | every corner | 352 to 404 fF | transistors, whole run |
-| noise_estimate (stretch) | noise.total_noise_uv | printed | every corner | 391 to 512 uV rms, an estimate from .noise | transistors, whole run |
-| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | 72.8 / 113.2 mV | extracted preamp, core run |
+| delay_window | delay.mid_delay_ns | 25.5 to 34.5 ns | every corner | 28.4 / 32.2 / 24.6 / 27.7 / 33.6 ns at tt / slow_cold / fast_hot / sf_cold_low / fs_hot_low, missed at fast_hot (pending) | transistors, CI run |
+| model_centred | model.common_offset_lsb | within 0.5 LSB | every corner, 1.4 V | 0 LSB | model, CI run |
+| logic_overlaps | logic.overlaps | 0 | no corner | 0 | model in Icarus, CI run |
+| logic_pd_current | power.logic_pd_current_ua | at most 1 uA | tt | XX_LOGICPD uA | transistors, CI run |
+| nodes_apart | powerdown.nodes_apart | 0 | slow_cold / fast_hot | 0 / 0 | transistors, CI run |
+| loop_point_gates | azloop.op_distance_gates_mv | at most 1 mV | every corner | 0.033 mV at most | transistors, CI run |
+| loop_point_outputs | azloop.op_distance_outputs_mv | at most 50 mV | every corner | 0.43 mV at most | transistors, CI run |
+| loop_step_agreement | azloop.margin_difference_deg | at most 5 degrees | every corner | 1.3 to 4.2 degrees | transistors, CI run |
+| wake_settled_error | wakeup.settled_abs_error_lsb | at most 4 LSB | every corner | 0.0007 LSB at most | transistors, CI run |
+| residual_crossings | offset.residual_high_mv | within 3 mV | sf_cold_low / fs_hot_low | -1.09 / -0.75 mV | transistors, CI run |
+| vin_settle | loads.vin_settle_ns | at most 150 ns | every corner | 69.9 to 76.2 ns | transistors, CI run |
+| column_load (stretch) | loads.column_load_ff | printed | every corner | 364 to 451 fF | transistors, CI run |
+| ramp_load (stretch) | loads.ramp_load_ff | printed | every corner | 352 to 404 fF | transistors, CI run |
+| noise_estimate (stretch) | noise.total_noise_uv | printed | every corner | 391 to 528 uV rms, an estimate from .noise | transistors, CI run |
+| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | XX_HEADROOM_X mV | extracted preamp, CI run |
+| pd_current_low_supply | powerdown.analog_current_ua | at most 0.5 uA | ff_hot_low_highrc | 0.093 uA settled | transistors, crossing runs |
+| nodes_apart_low_supply | powerdown.nodes_apart | 0 | ff_hot_low_highrc | 0 | transistors, crossing runs |
 
-The planted faults are a slip each: the bias string's enable switch with its gate on vdd (caught by pd_current,
-15.6 uA at fast_hot, in the whole run and again in a powerdown run of the patched tree), inverter 2's 3 fF wire load typed as 3p (caught by model_codes, 21.9 to 28.2 LSB at every
-corner), the complement registers reset to the power-down value itself instead of its inverse (caught by logic_bench,
-9 failures), all three in the whole run, and one of g_col's C units drawn onto the plate_ramp lane (caught by lvs in
-the core run). The drawn core is 5307.6 um2
-(preamp.area_um2 of the core run); its picture is `doc/figures/preamp_layout.png`.
+The planted faults are a slip each and were all caught in the CI run: the bias string's enable switch with its gate
+on vdd (pd_current, XX_F1 uA at fast_hot), inverter 2's 3 fF wire load typed as 3p (model_codes, XX_F2 LSB at every
+corner), the complement registers reset to the power-down value itself instead of its inverse (logic_bench, XX_F3
+failures), and one of g_col's C units drawn onto the plate_ramp lane (lvs of the drawn core). The drawn core is
+5307.6 um2 (preamp.area_um2); its picture is `doc/figures/preamp_layout.png`.
+
+The crossing runs ran each block's shortest bench at ff_hot_low_highrc, ss_cold_lowrc, ff_hot_low_lowrc and fast_hot
+and slow_cold with dvdd 50 mV below vdd. Every level read its own code, the loop's margin was at least 62.7 degrees
+(ss_cold_lowrc), the wake-up and power-down rows were met with no node apart, and delay_window missed at
+fast_hot_dvdd_low (24.7 ns) as at fast_hot. The design note "Crossings after the margins work" has the table.
 
 ## Set-up
 
@@ -147,7 +155,8 @@ redraw the datasheet's plots.
 
 CI runs `.ci/run`: it builds the co-simulation, the layout and the flow, runs `signoff run` on each configuration in
 `signoff/` (`havenslope.toml`, kind models, the whole column with the model, logic and flow benches;
-`preamp.toml`, kind analog, the drawn core alone), prints `signoff/pending` and runs `make test`.
+`preamp.toml`, kind analog, the drawn core alone), prints `signoff/pending`, runs `make test`, and prints its own
+wall and CPU time, children included, before its verdict.
 `make crossings`, `make offset-samples` and `make logic-conversion` run what CI does not (see the design notes and the
 datasheet for their results).
 
