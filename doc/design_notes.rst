@@ -954,7 +954,12 @@ Power bench run time
 The clock-gated sequencer has 343 cells against 274 and 1.16 pF of net capacitance against 0.79 pF, and its 6.7 us
 transistor run took 43 minutes at tt, over the 35 that the plan allows this one run. A reltol of 3e-3 in place of the
 default 1e-3 took 31% off a 1.3 us run of the same deck (255 s against 367 s, 3264 time points against 5575) and moved
-the wake-up window's average by 0.7% (33.33 uA against 33.09 uA). method=gear was slower than both and was stopped.
+the wake-up window's average by 0.7% (33.33 uA against 33.09 uA), and method=gear was slower than both. In the next
+CI run the 3e-3 deck raised ready at 2332 ns, 16 clocks early, so the power bench failed its edge check. The same
+netlist at the default reltol raised it at 2652 ns, on time, in a 2.75 us copy of that deck (the earlier 346-cell
+netlist at 3e-3 was also on time), so the looser tolerance let this netlist count wrong. The decks are back at the default reltol, the run is over its 35 minutes, and
+the bench's limit is 70 minutes so that a loaded machine does not time it out. Fewer cells and less switching in the
+sequencer are what would shorten it.
 
 Latch state in power-down
 -------------------------

@@ -257,8 +257,8 @@ name, and "crossing runs" are ``make crossings`` on the same tree.
      - serious
      - CI runs tt, slow_cold, fast_hot, sf_cold_low and fs_hot_low; ff_hot_low_highrc and its rows moved to the extra
        crossings. The comparator harness no longer sets breakpoints with a stopped latch clock (design note "Offset
-       bench run time"), and the routed sequencer's transistor decks run at a reltol of 3e-3 (design note "Power
-       bench run time"). .ci/run prints its wall and CPU time.
+       bench run time"). .ci/run prints its wall and CPU time. The power bench's routed run stays over its 35
+       minutes (design note "Power bench run time").
      - CI run: XX_CITIME. The power bench's routed run took XX_POWERMIN.
    * - Hold step row
      - The az_switches row allowed more than the residual budget's share for injection.
