@@ -118,7 +118,7 @@ Every figure says where it comes from:
 
 The runs named below are:
 
-- *CI run*: ``.ci/run`` of 2026-12-25 in a fresh clone of commit XX_COMMIT, whose ``signoff run
+- *CI run*: ``.ci/run`` of 2026-12-26 in a fresh clone of commit 8bfa85f (later commits change only the documents), whose ``signoff run
   signoff/havenslope.toml`` and ``signoff run signoff/preamp.toml`` give the figures;
 - *crossing runs*: ``make crossings`` of the same day on the same circuits, each block's shortest bench at the extra
   crossings of ``signoff/extra/crossings.toml``.
@@ -229,7 +229,7 @@ and the code holds. Two columns started with every node at vss and at vdd end wi
 than 10 mV apart at slow_cold and fast_hot (CI run) and at ff_hot_low_highrc (crossing runs). The latch keeps its last
 decision in its own loops and may end at either rail. The analog supply draws 0.113 uA at fast_hot once settled, the
 larger of the two starts (limit 0.5 uA; transistors, CI run), and 0.093 uA at ff_hot_low_highrc (crossing runs).
-With clk running, the logic draws XX_LOGICPD uA at tt (own limit 1 uA), the routed sequencer on transistors with its
+With clk running, the logic draws 0.351 uA at tt (own limit 1 uA), the routed sequencer on transistors with its
 net capacitance and the 15 control buffers (power bench, CI run), since the root clock gate is shut.
 
 Loads
@@ -248,18 +248,18 @@ and must then stay steady until its crossing.
 Supply current
 --------------
 
-The analog supply draws XX_SUPPLY uA at tt and 1.5 V, averaged over one conversion with its auto-zero, start edge to
+The analog supply draws 34.6 uA at tt and 1.5 V, averaged over one conversion with its auto-zero, start edge to
 start edge (limit 80 uA; transistors, power bench of the CI run). An earlier run at the other corners, ``signoff sim
 signoff/havenslope.toml power --corner slow_cold,fast_hot,ff_hot_low_highrc,fs_hot_low,sf_cold_low --samples 0`` of
 2026-12-25 on commit 1b5114c, read 24.1, 44.3, 27.7, 29.6 and 28.6 uA. It predates inverter 1's output clamp, whose
 gate diode adds 0.25 uA and whose follower conducts while the ramp lies below the column, and was not repeated.
 
-The logic supply draws XX_LOGIC uA at tt over the same conversion (transistors, power bench of the CI run). Of that,
-XX_BUFFERS uA goes to the 15 control buffers and XX_NETLIST uA to the routed sequencer, whose 343 cells run at
+The logic supply draws 41.5 uA at tt over the same conversion (transistors, power bench of the CI run). Of that,
+0.90 uA goes to the 15 control buffers and 40.6 uA to the routed sequencer, whose 343 cells run at
 transistor level with the kit's cell SPICE, junction areas from each device's width and the extracted capacitance of
 every net. A whole conversion on transistors takes too long for CI, so the power bench averages one window of each
-phase and weighs them by the phases' lengths: XX_AZ uA over the 67 clocks of preset, auto-zero and settling and
-XX_RAMP uA over the 261 clocks of ramp and count. The wake-up count draws XX_WAKE uA. Clock gating took the
+phase and weighs them by the phases' lengths: 32.4 uA over the 67 clocks of preset, auto-zero and settling and
+42.8 uA over the 261 clocks of ramp and count. The wake-up count draws 32.1 uA. Clock gating took the
 conversion's logic current from 60.6 uA to this figure. The ramp window ends two clocks after a mid-scale crossing,
 while the capture's clock gate shuts at the crossing, so the average reads high for a conversion that crosses earlier.
 The whole conversion of ``make logic-conversion`` was not rerun on the gated netlist.
@@ -299,7 +299,7 @@ Known limits
 
 - The comparator's mid-scale delay at fast_hot, 24.6 ns, lies 0.9 ns below the own row delay_window, whose window
   keeps 2 ns of the 20 to 40 ns band free on each side. Every level still reads its own code there.
-- The logic draws XX_LOGIC uA over a conversion, above the plan's aim of 20 uA, and its figure comes from phase
+- The logic draws 41.5 uA over a conversion, above the plan's aim of 20 uA, and its figure comes from phase
   windows.
 - Only the preamp is drawn. signoff labels the CI run's column rows "on the schematic", because every other block is
   a schematic with estimated wire loads.

@@ -1026,3 +1026,11 @@ delay_window misses at fast_hot_dvdd_low, as it does at fast_hot.
 
 Every level reads its own code at every crossing, and no row other than delay_window misses. The loop's least margin
 is 62.7 degrees at ss_cold_lowrc, against the plan's aim of 55.
+
+CI time in a subshell
+---------------------
+
+The clean-clone CI run on commit 8bfa85f printed "wall 59.2 min, CPU 0.0 min". ``.ci/run`` piped ``times`` into awk,
+and a pipeline runs its commands in subshells, whose children's CPU time starts at zero. ``times`` now writes to a
+file in the script's own shell before awk reads it; a small bash run of the new lines around a Python child printed
+its CPU time. No whole ``.ci/run`` has run since, so CI's CPU time is not measured.

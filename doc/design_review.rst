@@ -259,7 +259,7 @@ name, and "crossing runs" are ``make crossings`` on the same tree.
        crossings. The comparator harness no longer sets breakpoints with a stopped latch clock (design note "Offset
        bench run time"). .ci/run prints its wall and CPU time. The power bench's routed run stays over its 35
        minutes (design note "Power bench run time").
-     - CI run: XX_CITIME. The power bench's routed run took XX_POWERMIN.
+     - CI run: 59.2 minutes of wall time on 8 cores; its printed CPU time read 0 because ``times`` ran in a pipeline, fixed after the run and not run again, so the 150 CPU minutes are not shown met. The power bench's routed run took 40.
    * - Hold step row
      - The az_switches row allowed more than the residual budget's share for injection.
      - minor
@@ -285,4 +285,4 @@ name, and "crossing runs" are ``make crossings`` on the same tree.
      - The macro's power-down budget must hold the kit flops' leakage at ff and 100 C.
      - minor
      - Not built yet. The logic's own power-down current is an own row at tt, at most 1 uA.
-     - CI run: logic_pd_current XX_LOGICPD.
+     - CI run: logic_pd_current 0.351.

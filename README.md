@@ -64,16 +64,20 @@ the centre of code k reads k when the comparator decides 20 to 40 ns after the r
 
 ## Results
 
-"CI run" is `.ci/run` of 2026-12-25 in a fresh clone of commit XX_COMMIT with `../shared` beside it. Its `signoff run
+"CI run" is `.ci/run` of 2026-12-26 in a fresh clone of commit 8bfa85f with `../shared` beside it; the commits
+after it change only the documents. Its `signoff run
 signoff/havenslope.toml` simulates the preamp from its extracted layout (capacitance only) and every other analog block
 from its schematic, with junction areas and estimated wire loads, so signoff labels those rows "on the schematic"; the
 run folders' cells.spice says "preamp, extracted by Magic". Its `signoff run signoff/preamp.toml` judges the drawn core
 alone. The model rows run every corner at vdd = dvdd = 1.4 V. CI runs five corners: tt, slow_cold and fast_hot, and the
 crossings fs_hot_low (fs, 85 C, 1.4 V) and sf_cold_low (sf, 0 C, 1.4 V). "crossing runs" are `make crossings` of the
 same day on the same circuits, at the five crossings of `signoff/extra/crossings.toml`. The CI run said SIGNOFF OPEN for
-havenslope, with delay_window alone failing and on `signoff/pending`, and SIGNOFF PASS for preamp. It took XX_WALL
-minutes of wall time and XX_CPU CPU minutes on 8 cores, as `.ci/run` printed, while the crossing runs shared the
-machine for its first XX_SHARE minutes.
+havenslope, with delay_window alone failing and on `signoff/pending`, and SIGNOFF PASS for preamp. It took 59.2
+minutes of wall time on 8 cores, while two single-thread test runs of the power bench's deck shared the machine for
+its first 25 minutes. Its CPU time was not measured: `.ci/run` printed 0.0 CPU minutes, because it ran `times` in a
+pipeline, whose subshell sees no children. `.ci/run` now writes `times` to a file first, and has not run whole since,
+so the plan's aim of 150 CPU minutes is not shown met. Its power bench's routed run took 40
+minutes, over the 35 that the plan allows (design note "Power bench run time").
 
 | row | figure | limit | corner | value | source, run |
 |---|---|---|---|---|---|
@@ -89,8 +93,8 @@ machine for its first XX_SHARE minutes.
 | wake_ready | wakeup.ready_us | at most 4 us | every corner | 2.57 us | transistors, CI run |
 | wake_code | wakeup.code_shift_lsb | at most 1 LSB | every corner | 0 LSB | transistors, CI run |
 | pd_current | powerdown.analog_current_ua | at most 0.5 uA | fast_hot | 0.113 uA settled, the larger of the two starts | transistors, CI run |
-| supply_current | power.analog_current_ua | at most 80 uA | tt | XX_SUPPLY uA | transistors, CI run |
-| logic_current (stretch) | power.logic_current_ua | printed | tt | XX_LOGIC uA: routed sequencer XX_NETLIST uA (phase windows), control buffers XX_BUFFERS uA | transistors, CI run |
+| supply_current | power.analog_current_ua | at most 80 uA | tt | 34.6 uA | transistors, CI run |
+| logic_current (stretch) | power.logic_current_ua | printed | tt | 41.5 uA: routed sequencer 40.6 uA (phase windows), control buffers 0.90 uA | transistors, CI run |
 | delay_spread (stretch) | delay.spread_ns | at most 10 ns | every corner | 5.4 to 7.0 ns | transistors, CI run |
 | model_codes | model.max_error_lsb | at most 1 LSB | every corner, 1.4 V | 0 LSB | model, CI run |
 | model_offset (stretch) | model.common_offset_lsb | printed | every corner, 1.4 V | 0 LSB | model, CI run |
@@ -101,7 +105,7 @@ machine for its first XX_SHARE minutes.
 | flow_setup | flow.setup_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 1.40 / 4.41 ns | routed sequencer, CI run |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | ss_100C_1v40 / ff_n40C_1v65 | 0.84 / 0.14 ns | routed sequencer, CI run |
 | flow_violations | flow.route_violations | 0 | none | 0 | routed sequencer, CI run |
-| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | XX_HEADROOM mV | extracted preamp, CI run |
+| core_headroom | headroom.min_margin_mv | at least 0 mV | tt / slow_cold / fast_hot | 165.7 / 122.6 / 210.2 mV | extracted preamp, CI run |
 
 The project's own rows, from the same runs:
 
@@ -110,7 +114,7 @@ The project's own rows, from the same runs:
 | delay_window | delay.mid_delay_ns | 25.5 to 34.5 ns | every corner | 28.4 / 32.2 / 24.6 / 27.7 / 33.6 ns at tt / slow_cold / fast_hot / sf_cold_low / fs_hot_low, missed at fast_hot (pending) | transistors, CI run |
 | model_centred | model.common_offset_lsb | within 0.5 LSB | every corner, 1.4 V | 0 LSB | model, CI run |
 | logic_overlaps | logic.overlaps | 0 | no corner | 0 | model in Icarus, CI run |
-| logic_pd_current | power.logic_pd_current_ua | at most 1 uA | tt | XX_LOGICPD uA | transistors, CI run |
+| logic_pd_current | power.logic_pd_current_ua | at most 1 uA | tt | 0.351 uA | transistors, CI run |
 | nodes_apart | powerdown.nodes_apart | 0 | slow_cold / fast_hot | 0 / 0 | transistors, CI run |
 | loop_point_gates | azloop.op_distance_gates_mv | at most 1 mV | every corner | 0.033 mV at most | transistors, CI run |
 | loop_point_outputs | azloop.op_distance_outputs_mv | at most 50 mV | every corner | 0.43 mV at most | transistors, CI run |
@@ -121,13 +125,13 @@ The project's own rows, from the same runs:
 | column_load (stretch) | loads.column_load_ff | printed | every corner | 364 to 451 fF | transistors, CI run |
 | ramp_load (stretch) | loads.ramp_load_ff | printed | every corner | 352 to 404 fF | transistors, CI run |
 | noise_estimate (stretch) | noise.total_noise_uv | printed | every corner | 391 to 528 uV rms, an estimate from .noise | transistors, CI run |
-| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | XX_HEADROOM_X mV | extracted preamp, CI run |
+| core_headroom at the crossings | headroom.min_margin_mv | at least 0 mV | sf_cold_low / ss_cold_lowrc | 72.8 / 113.2 mV | extracted preamp, CI run |
 | pd_current_low_supply | powerdown.analog_current_ua | at most 0.5 uA | ff_hot_low_highrc | 0.093 uA settled | transistors, crossing runs |
 | nodes_apart_low_supply | powerdown.nodes_apart | 0 | ff_hot_low_highrc | 0 | transistors, crossing runs |
 
 The planted faults are a slip each and were all caught in the CI run: the bias string's enable switch with its gate
-on vdd (pd_current, XX_F1 uA at fast_hot), inverter 2's 3 fF wire load typed as 3p (model_codes, XX_F2 LSB at every
-corner), the complement registers reset to the power-down value itself instead of its inverse (logic_bench, XX_F3
+on vdd (pd_current, 15.6 uA at fast_hot), inverter 2's 3 fF wire load typed as 3p (model_codes, 20.8 to 25.8 LSB at every
+corner), the complement registers reset to the power-down value itself instead of its inverse (logic_bench, 13
 failures), and one of g_col's C units drawn onto the plate_ramp lane (lvs of the drawn core). The drawn core is
 5307.6 um2 (preamp.area_um2); its picture is `doc/figures/preamp_layout.png`.
 
