@@ -118,7 +118,7 @@ Every figure says where it comes from:
 
 The runs named below are:
 
-- *CI run*: ``.ci/run`` of 2026-12-26 in a fresh clone of commit 8bfa85f (later commits change only the documents), whose ``signoff run
+- *CI run*: ``.ci/run`` of 2026-12-26 in a fresh clone of commit 8bfa85f (later commits change only the documents and the way ``.ci/run`` reads its CPU time), whose ``signoff run
   signoff/havenslope.toml`` and ``signoff run signoff/preamp.toml`` give the figures;
 - *crossing runs*: ``make crossings`` of the same day on the same circuits, each block's shortest bench at the extra
   crossings of ``signoff/extra/crossings.toml``.

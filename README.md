@@ -65,7 +65,7 @@ the centre of code k reads k when the comparator decides 20 to 40 ns after the r
 ## Results
 
 "CI run" is `.ci/run` of 2026-12-26 in a fresh clone of commit 8bfa85f with `../shared` beside it; the commits
-after it change only the documents. Its `signoff run
+after it change only the documents and the way `.ci/run` reads its CPU time. Its `signoff run
 signoff/havenslope.toml` simulates the preamp from its extracted layout (capacitance only) and every other analog block
 from its schematic, with junction areas and estimated wire loads, so signoff labels those rows "on the schematic"; the
 run folders' cells.spice says "preamp, extracted by Magic". Its `signoff run signoff/preamp.toml` judges the drawn core
