@@ -139,7 +139,7 @@ ss_100C_1v40 and ff_n40C_1v65 with a 5% derate and 0.1 ns of clock uncertainty, 
      - 20 ns
      - the SDC
    * - clk: duty cycle (high time)
-     - 44 to 50% of the period (8.8 to 10 ns) keeps at least 1.1 ns of guard at both ends of the delay band; every level still reads its own code from 37 to 55%
+     - 44 to 50% of the period (8.8 to 10 ns) keeps the delay bench's five levels at least 1.1 ns of guard at both ends of the delay band; those five levels read their own codes from 37 to 55%, with no guard left at 37%, where the codes just above the lowest level read one code high at fs_hot_low, so a 37% clock fails there
      - the delay bench's five levels at the five CI corners (CI run) with the latch clock delay below; see the paragraph after this table
    * - latch clock: clk's fall to the latch's clock pin
      - 1.06 ns at tt (CI run); 0.71 ns at fast_hot, 1.22 ns at fs_hot_low, 1.74 ns at slow_cold and 1.48 ns at sf_cold_low with the latch's first schematic (corner power run, 1.02 ns at tt); its rise 0.69 to 2.00 ns
@@ -160,15 +160,21 @@ ss_100C_1v40 and ff_n40C_1v65 with a 5% derate and 0.1 ns of clock uncertainty, 
 At ss the latch clock's gate latch, transparent while clk is low, borrows 1.40 ns of that phase when pd arrives at
 8 ns, and the path from it to latch_clk keeps 3.43 ns; the flow's setup figure reads 0 ns for that borrowing.
 
-The latch samples the comparator when its clock pin falls, the latch clock's delay after clk falls, and clk falls
-a duty cycle D of the period after it rises. A centre therefore reads its own code when the comparator decides in
-the band (20 + s, 40 + s] ns after the ramp passes it, with s = d + 20 ns (D - 0.5) and d the latch clock's delay
-at that corner. Less d, the delay bench's levels on drawn leaves run from 21.1 ns (sf_cold_low, top level) to
-37.4 ns (fs_hot_low, lowest level), a span of 16.3 ns, so the band's 20 ns leave at most 1.87 ns of guard at each
-end, at D = 46.3%. At 44% the guard is 2.3 ns at the low end and 1.4 ns at the high end, and at 50% 1.1 ns and
-2.6 ns. Every level reads its own code for D from 37 to 55%. The extra crossings of the crossing runs are not in this
-range, since their latch clock delay was not measured, and d at the corners other than tt was measured with the
-latch's first schematic, whose clock pin was lighter (1.02 against 1.06 ns at tt).
+The latch samples the comparator when its clock pin falls, the latch clock's delay after clk falls, and clk falls a
+duty cycle D of the period after it rises. A centre therefore reads its own code when the comparator decides in the
+band (20 + s, 40 + s] ns after the ramp passes it, with s = d + 20 ns (D - 0.5) and d the latch clock's delay at that
+corner. The delay bench measures each decision from the ramp source, which reaches the column through the bench's
+1 kOhm and 0.5 pF, so a ramp that lags more at the column moves every decision later by its extra lag. Less d, the
+delay bench's five levels (the centres of codes 0, 64, 128, 192 and 253) on drawn leaves run from 21.1 ns
+(sf_cold_low, top level) to 37.4 ns (fs_hot_low, lowest level), a span of 16.3 ns, so the band's 20 ns leave those
+five levels at most 1.87 ns of guard at each end, at D = 46.3%, their best duty cycle. At 44% their guard is 2.3 ns
+at the low end and 1.4 ns at the high end, and at 50% 1.1 ns and 2.6 ns. The five levels read their own codes for D
+from 37 to 55%, with no guard left at 37%. A whole-column run outside the project's benches, not kept, shows that
+codes beside the ends of that set decide outside its span, later than the lowest level at fs_hot_low and earlier than
+the top level at sf_cold_low, so they keep less guard than these figures, and that at 37% the codes just above the
+lowest level read one code high at fs_hot_low, so a 37% clock fails there. The extra crossings of the crossing runs
+are not in this range, since their latch clock delay was not measured, and d at the corners other than tt was
+measured with the latch's first schematic, whose clock pin was lighter (1.02 against 1.06 ns at tt).
 
 Sources of the figures
 ----------------------
@@ -280,8 +286,8 @@ from the sources' crossing to o3 at mid-scale is 29.9 ns at tt, 33.7 ns at slow_
 sf_cold_low and 35.6 ns at fs_hot_low, and 26.8 to 35.0 ns at the extra crossings (delay bench, transistors, CI run
 and crossing runs). Its spread across level is 5.3 to 6.2 ns at the three corners (limit 10 ns, stretch) and 9.9 ns
 at sf_cold_low, where the top level decides early. The own row delay_window asks 25.5 to 34.5 ns at mid-scale, so that
-the band keeps 2 ns on each side after 3.5 ns of level spread, and fs_hot_low misses it by 1.1 ns. Every level still
-decides inside the band at a 50% clock (Interface timing).
+the band keeps 2 ns on each side after 3.5 ns of level spread, and fs_hot_low misses it by 1.1 ns. Each of the delay
+bench's levels still decides inside the band at a 50% clock (Interface timing).
 
 .. figure:: figures/delay.png
 
@@ -462,9 +468,9 @@ Known limits
 ------------
 
 - The comparator's mid-scale delay at fs_hot_low, 35.6 ns, lies 1.1 ns above the own row delay_window, whose window
-  keeps 2 ns of the 20 to 40 ns band free on each side after 3.5 ns of level spread. Every level still reads its own
-  code there. The decisions at the five CI corners span 16.3 ns, so no duty cycle keeps the full 2 ns of guard at
-  both ends of the band; 44 to 50% keeps at least 1.1 ns (Interface timing).
+  keeps 2 ns of the 20 to 40 ns band free on each side after 3.5 ns of level spread. Each of the delay bench's levels
+  still reads its own code there. Those levels' decisions at the five CI corners span 16.3 ns, so no duty cycle keeps
+  them the full 2 ns of guard at both ends of the band; 44 to 50% keeps them at least 1.1 ns (Interface timing).
 - The logic draws 25.2 uA over the largest conversion at tt, from phase windows, against the analog column's
   39.3 uA; the mid-scale conversion is run whole outside CI.
 - The six leaves are drawn, but the wires between them are estimates in the parent netlists until the column is drawn

@@ -365,3 +365,8 @@ the clean-clone run that the README's results name.
      - minor
      - Every CI corner's analog current now comes from one run of the power bench on the current circuits.
      - Corner power run: analog 34.6, 25.1, 47.1, 30.8 and 29.8 uA at tt, slow_cold, fast_hot, fs_hot_low and sf_cold_low, with the logic beside each (24.4 uA at tt).
+   * - DR17
+     - The datasheet gave the duty-cycle guard and range as every level's; they hold for the delay bench's five levels.
+     - minor
+     - The datasheet and design note say so.
+     - Documents only; no bench.
