@@ -1381,15 +1381,14 @@ what must lie inside the band of 20 to 40 ns at a 50% clock.
 
 The smallest switch meets delay_window at all five corners, but the top level at sf_cold_low then decides 0.8 ns
 before the band opens, so at a 50% clock code 253 reads one code low there. delay_window assumes 3.5 ns of spread
-below the mid-scale delay, and at sf_cold_low the top level lies 6.9 ns below it, the pair's known weak point at
-sf, 0 C, 1.4 V. 1.5/0.75 keeps each of the delay bench's levels at every corner inside the band at 50%, by 1.1 ns at the
+below the mid-scale delay, and at sf_cold_low the top level lies 6.9 ns below it, the pair's known weak point at sf,
+0 C, 1.4 V. 1.5/0.75 keeps each of the delay bench's levels at every corner inside the band at 50%, by 1.1 ns at the
 earliest (sf_cold_low, top level) and 2.6 ns at the latest (fs_hot_low, lowest level), and puts those levels' best
-duty cycle at 46%.
-delay_window then misses at fs_hot_low by 1.1 ns, and stays on the pending list. The decisions at the five corners
-span 16.3 ns, so no duty cycle gives the full 2 ns of guard at both ends on drawn leaves. Inverter 2's gain at its
-trip is 38, 47 and 21 at tt, slow_cold and fast_hot (second_stage's own run, extracted), against 62, 62 and 32 with
-the 2/1 switch. The smaller switch also brought two via1 on the out bus within 0.1 um (via.2), so a stub that close
-to another on the same net now shares its via.
+duty cycle at 46%. delay_window then misses at fs_hot_low by 1.1 ns, and stays on the pending list. The decisions at
+the five corners span 16.3 ns, so no duty cycle gives the full 2 ns of guard at both ends on drawn leaves. Inverter
+2's gain at its trip is 38, 47 and 21 at tt, slow_cold and fast_hot (second_stage's own run, extracted), against 62,
+62 and 32 with the 2/1 switch. The smaller switch also brought two via1 on the out bus within 0.1 um (via.2), so a
+stub that close to another on the same net now shares its via.
 
 Power-down on drawn leaves
 --------------------------
